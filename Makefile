@@ -1,0 +1,64 @@
+PYTHON ?= python3
+CORNER ?= tt
+VDD ?= 1.8
+T ?= 27
+
+RTL = rtl/yerlatch_ctrl.sv
+BENCH_RTL = tb/yerlatch_seq.sv tb/yerlatch_bench.sv
+CONFIGS = $(wildcard signoff/*.toml)
+LIMITS = $(wildcard signoff/*.limits.toml)
+
+# process names map onto the lock's corners
+corner_of = $(or $(filter $(1),tt ss_cold ff_hot sf_cold fs_hot),$(patsubst tt,tt,$(patsubst ss,ss_cold,$(patsubst ff,ff_hot,$(patsubst sf,sf_cold,$(patsubst fs,fs_hot,$(1)))))))
+SIM_CORNER = $(call corner_of,$(CORNER))
+SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
+
+.PHONY: all build sim cal model layout tables netlists generated test unit signoff clean
+
+all: build
+
+build: build/tb/macro.vvp build/tb/walk.vvp
+
+build/tb/macro.vvp: $(RTL) $(BENCH_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/tb/walk.vvp: $(RTL) $(BENCH_RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -DWALK -o $@ $^
+
+netlists:
+	$(PYTHON) tools/gen_netlists.py
+
+tables:
+	$(PYTHON) tools/tables.py
+
+sim: build
+	signoff sim signoff/yerlatch.toml macro --corner $(SIM_CORNER) --at vdd=$(VDD) --at temp=$(T) --out $(SIM_OUT)
+
+cal: sim
+	$(PYTHON) benches/macro_post.py --cal --vdd $(VDD) $$(find $(SIM_OUT) -name macro.raw | head -n 1)
+
+model:
+	@echo "make model: the error model is not built yet (signoff/pending lists it)" >&2
+	@exit 1
+
+layout:
+	@echo "make layout: the column layout is not drawn yet (signoff/pending lists it)" >&2
+	@exit 1
+
+generated:
+	$(PYTHON) tools/gen_netlists.py --check
+
+unit: generated
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	    echo "== signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: build unit signoff
+
+clean:
+	rm -rf build

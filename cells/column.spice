@@ -1,0 +1,29 @@
+* column
+.subckt column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre_b se iso wen d q qb vdd vss
+
+* cells, wl15 at the top beside the precharge and wl0 at the bottom beside the sense amplifier
+xcell15 bl blb wl15 vdd vss bitcell
+xcell14 bl blb wl14 vdd vss bitcell
+xcell13 bl blb wl13 vdd vss bitcell
+xcell12 bl blb wl12 vdd vss bitcell
+xcell11 bl blb wl11 vdd vss bitcell
+xcell10 bl blb wl10 vdd vss bitcell
+xcell9 bl blb wl9 vdd vss bitcell
+xcell8 bl blb wl8 vdd vss bitcell
+xcell7 bl blb wl7 vdd vss bitcell
+xcell6 bl blb wl6 vdd vss bitcell
+xcell5 bl blb wl5 vdd vss bitcell
+xcell4 bl blb wl4 vdd vss bitcell
+xcell3 bl blb wl3 vdd vss bitcell
+xcell2 bl blb wl2 vdd vss bitcell
+xcell1 bl blb wl1 vdd vss bitcell
+xcell0 bl blb wl0 vdd vss bitcell
+
+xprecharge bl blb pre_b vdd precharge
+xsense bl blb se iso pre_b q qb vdd vss sense_amp
+xwrite bl blb d wen vdd vss write_driver
+
+* bitline wire estimate, 60 um of metal 1 at 0.2 fF/um (16 cells of 2.7 um and the periphery)
+cwire_bl bl vss 12f
+cwire_blb blb vss 12f
+.ends column
