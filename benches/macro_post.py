@@ -85,15 +85,19 @@ def bus_value(waves, names, level, when=None):
 
 
 def read_windows(waves, level, clock="v(clk)", strobe="v(strobe)"):
-    """One window per strobed read: from its clock's rising edge to the next one."""
+    """One window per strobed read: from the rising clock edge of a cycle whose strobe is high
+    to the next rising edge. The sequencer raises the strobe on the falling edge before each
+    measured read, so consecutive reads share one strobe pulse."""
     time = vector(waves, "time")
     clock_rises = crossings(time, vector(waves, clock), level, 1)
+    strobe_wave = vector(waves, strobe)
     windows = []
-    for start in crossings(time, vector(waves, strobe), level, 1):
-        later = clock_rises[clock_rises > start]
-        if later.size < 2:
-            raise MeasureError(f"read strobed at {start * 1e9:.3f} ns has no complete clock cycle")
-        windows.append((later[0], later[1]))
+    for index, start in enumerate(clock_rises):
+        if value_at(time, strobe_wave, start) <= level:
+            continue
+        if index + 1 >= clock_rises.size:
+            raise MeasureError(f"read at {start * 1e9:.3f} ns has no complete clock cycle")
+        windows.append((start, clock_rises[index + 1]))
     return windows
 
 

@@ -6,9 +6,9 @@ Reads the se_read lines that benches/se_codes.sp writes to its log:
     se_read STORED CODE FIRE_NS BL BLB Q QB
     se_read STORED CODE none            (se never rose in that access)
 
-STORED is the value held in word 15 of the far column, BL and BLB are the
-bitlines at the rise of se through vdd/2 and Q, QB the sense amplifier's
-outputs late in the access. The split is counted in the direction that reads
+STORED is the value held in word 15 of the far column, FIRE_NS the delay from
+the buffered clock to se, both through vdd/2, BL and BLB are the bitlines at
+that rise of se and Q, QB the sense amplifier's outputs late in the access. The split is counted in the direction that reads
 STORED correctly, so a split of the wrong sign is negative.
 """
 

@@ -31,23 +31,23 @@ xwen_n clk_i cs_q we_q wen_n vdd vss phase_gen_nand3
 
 * drivers
 * wl_en: 16 final nand inputs and the line, about 70 fF
-* four extra stages make start lead wl_en by about 90 ps at tt, so that at code 0 the
-* sense latch decides before the far cell conducts. The latch decides only as iso closes,
-* well after se rises.
+* four extra stages hold the word line back so that se at code 0 comes first at every
+* corner, with the se driver gated by start and loaded by the isolation cut gates
 xwl_en_d1 wl_en_n wl_en_d1 vdd vss phase_gen_inv wn=1 wp=2
 xwl_en_d2 wl_en_d1 wl_en_d2 vdd vss phase_gen_inv wn=1.5 wp=3
 xwl_en_d3 wl_en_d2 wl_en_d3 vdd vss phase_gen_inv wn=1.5 wp=3
 xwl_en_d4 wl_en_d3 wl_en_d4 vdd vss phase_gen_inv wn=1.5 wp=3
 xwl_en wl_en_d4 wl_en vdd vss phase_gen_inv wn=3 wp=6
-* start: se_delay reset and release gates
+* start: se_delay reset, release and driver enable gates
 xstart start_n start vdd vss phase_gen_inv wn=2 wp=4
 * wen: 32 write-driver gates of 2 um
 xwen wen_n wen vdd vss phase_gen_inv wn=3 wp=8
 
-* isolation: closed except in a read until se
-xiso_b start_n se iso_b vdd vss phase_gen_nor2 wn=3 wp=8
-* iso: 32 isolation gates of 1.5 um
-xiso iso_b iso vdd vss phase_gen_inv wn=4 wp=12
+* isolation: open for the whole high phase of a read
+* se is not used here, because the sense amplifier cuts its own isolation path at se
+xiso_n start_n iso_n vdd vss phase_gen_inv wn=2 wp=4
+* iso: 32 isolation gates of 1 um
+xiso iso_n iso vdd vss phase_gen_inv wn=4 wp=12
 
 * precharge release
 * pre_b rises with the clock but falls only after a replica row, driven from wl_en like

@@ -9,8 +9,8 @@ xpd mid vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2
 * switches: their junctions load x at every code
 xtn x c k vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
 xtp x c_b k vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-* gate capacitor, about 15 fF
-xcap vss k vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* gate capacitor, about 40 fF
+xcap vss k vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends se_delay_step
 
 .subckt se_delay_inv a y vdd vss wn=0.42 wp=0.84
@@ -61,8 +61,15 @@ xw3f x c3 c3_b vdd vss se_delay_step
 xw3g x c3 c3_b vdd vss se_delay_step
 xw3h x c3 c3_b vdd vss se_delay_step
 
-* se driver: 16 footers and about 60 um of line
-* x drives it directly to keep the code-0 path one gate long, and its trip is set high
-* so that x need only fall a little. se drops as soon as the reset has recharged x.
-xdrive x se vdd vss se_delay_inv wn=6 wp=24
+* se driver: 16 footer buffers, 32 isolation cut gates and about 60 um of line
+* x drives it directly to keep the code-0 path one gate long. start_b pulls se down as
+* soon as start falls, because x recovers only as fast as the reset recharges the code
+* capacitors.
+* start_b: strong pull-down so that the enable device is on before x trips
+xstart_b start start_b vdd vss se_delay_inv wn=12 wp=16
+xdrive_enable drive start_b vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+xdrive_p se x drive vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* small: drive_off holds se low between reads, so this device only sets the trip
+xdrive_n se x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrive_off se start_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends se_delay

@@ -1,10 +1,13 @@
 `timescale 1ps/1ps
 
 // digital side of the macro bench, run by ngspice's d_cosim: the controller
-// and the sequencer, with one input and one output vector
+// and the sequencer. The Icarus shim of d_cosim handles ports of at most 32 bits
+// (a wider one hangs ngspice in an endless loop), so the outputs are split.
 module yerlatch_bench (
     input  logic [17:0] from_analog,
-    output logic [57:0] to_analog
+    output logic [25:0] to_core,
+    output logic [11:0] to_flags,
+    output logic [19:0] to_counts
 );
 
 `ifdef WALK
@@ -43,28 +46,17 @@ module yerlatch_bench (
 
     // first passing codes of the two searches, for the report
     logic [3:0] first_pass_a, first_pass_b;
-    logic       searching_b;
 
     initial begin
         first_pass_a = 4'd0;
         first_pass_b = 4'd0;
-        searching_b = 1'b0;
     end
 
-    always @(negedge clk) begin
-        #1;
-        if (!rst_n) begin
-            searching_b = 1'b0;
-        end else if (!searching_b && controller.second_pattern) begin
-            first_pass_a = controller.trial;
-            searching_b = 1'b1;
-        end
-    end
-
+    always @(posedge controller.second_pattern) first_pass_a = controller.trial;
     always @(posedge ready) first_pass_b = controller.trial;
 
-    assign to_analog = {core_cs, core_we, core_addr, core_din, code,
-                        ready, cal_fail, strobe, done, errors, compared,
-                        first_pass_a, first_pass_b};
+    assign to_core = {core_cs, core_we, core_addr, core_din, code};
+    assign to_flags = {ready, cal_fail, strobe, done, first_pass_a, first_pass_b};
+    assign to_counts = {errors, compared};
 
 endmodule

@@ -80,7 +80,8 @@ module yerlatch_seq #(
             cs <= 1'b1;
             we <= pass % 2 == 0;
             addr <= word[3:0];
-            din <= word_data(pass, word);
+            // write data changes only for writes, as a user's bus would
+            if (pass % 2 == 0) din <= word_data(pass, word);
             strobe <= pass % 2 == 1;
             issued_read <= pass % 2 == 1;
             issued_write <= pass % 2 == 0;

@@ -62,6 +62,20 @@ def test_access_time_is_worst_bit_from_rising_clock(time):
         assert worst == pytest.approx(2.5 * NS, abs=2e-12)
 
 
+def test_consecutive_reads_under_one_strobe_get_a_window_each(time):
+    waves = two_reads(time)
+    waves["v(strobe)"] = edge(time, 5 * NS) - edge(time, 35 * NS)
+    starts = [start for start, _ in post.read_windows(waves, LEVEL)]
+    assert starts == pytest.approx([10 * NS, 20 * NS, 30 * NS], abs=1e-12)
+
+
+def test_read_in_the_last_cycle_fails(time):
+    waves = two_reads(time)
+    waves["v(strobe)"] = edge(time, 35 * NS)
+    with pytest.raises(post.MeasureError):
+        post.read_windows(waves, LEVEL)
+
+
 def test_access_time_fails_when_a_bit_does_not_toggle(time):
     waves = two_reads(time)
     waves["v(dout1)"] = np.zeros_like(time)

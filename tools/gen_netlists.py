@@ -71,10 +71,11 @@ def harness():
     inputs_msb = ["clk", "rst_n"] + [f"dout{bit}" for bit in reversed(range(BITS))]
     core_msb = (["cs", "we"] + [f"a{index}" for index in reversed(range(4))]
                 + [f"d{bit}" for bit in reversed(range(BITS))] + [f"c{index}" for index in reversed(range(4))])
-    monitor_msb = (["ready", "cal_fail", "strobe", "done"] + [f"errors{index}" for index in reversed(range(10))]
-                   + [f"compared{index}" for index in reversed(range(10))]
-                   + [f"first_a{index}" for index in reversed(range(4))]
-                   + [f"first_b{index}" for index in reversed(range(4))])
+    # in the order of the bench module's output ports: flags, then counts
+    monitor_msb = (["ready", "cal_fail", "strobe", "done"] + [f"first_a{index}" for index in reversed(range(4))]
+                   + [f"first_b{index}" for index in reversed(range(4))]
+                   + [f"errors{index}" for index in reversed(range(10))]
+                   + [f"compared{index}" for index in reversed(range(10))])
     lines = [BANNER, "", "* supplies: the macro, the controller's output cells, the bench's own cells",
              "vcore vdd_core 0 {vdd}", "vctl vdd_ctl 0 {vdd}", "vbench vdd_bench 0 {vdd}", "",
              "* 100 MHz clock with 100 ps edges, through a 50 ohm source and a kit clock buffer",

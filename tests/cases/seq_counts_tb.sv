@@ -6,19 +6,21 @@
 module seq_counts_tb;
     logic clk = 1'b0, rst_n = 1'b0;
     logic [15:0] dout = 16'h0000;
-    wire  [57:0] to_analog;
+    wire  [25:0] to_core;
+    wire  [11:0] to_flags;
+    wire  [19:0] to_counts;
 
-    yerlatch_bench dut (.from_analog({clk, rst_n, dout}), .to_analog(to_analog));
+    yerlatch_bench dut (.from_analog({clk, rst_n, dout}), .to_core, .to_flags, .to_counts);
 
-    wire        core_cs = to_analog[57];
-    wire        core_we = to_analog[56];
-    wire [3:0]  core_addr = to_analog[55:52];
-    wire [15:0] core_din = to_analog[51:36];
-    wire [3:0]  code = to_analog[35:32];
-    wire        ready = to_analog[31];
-    wire        done = to_analog[28];
-    wire [9:0]  errors = to_analog[27:18];
-    wire [9:0]  compared = to_analog[17:8];
+    wire        core_cs = to_core[25];
+    wire        core_we = to_core[24];
+    wire [3:0]  core_addr = to_core[23:20];
+    wire [15:0] core_din = to_core[19:4];
+    wire [3:0]  code = to_core[3:0];
+    wire        ready = to_flags[11];
+    wire        done = to_flags[8];
+    wire [9:0]  errors = to_counts[19:10];
+    wire [9:0]  compared = to_counts[9:0];
 
     always #5000 clk = ~clk;
 

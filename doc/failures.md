@@ -8,6 +8,11 @@ Each entry names what failed, its cause and the fix that the design or bench now
 about 30 ps in the unknown band, and Icarus saw 0 to X and X to 1 as two rising edges, so every counter in the
 controller stepped twice a cycle. Fix: both thresholds at vdd/2, so the bridge never passes X.
 
+**Macro run that never ended.** The first whole-macro run at tt stopped advancing at 400 ns and hit the 30-minute
+limit. ngspice was spinning inside the `d_cosim` Icarus shim, which keeps each port's value in one 32-bit word,
+so the 58-bit output port of the bench module overflowed its bit mask whenever one of its upper bits changed.
+Fix: the bench module's outputs are three ports of 26, 12 and 20 bits.
+
 **False read misses in the sequencer.** Icarus 13 returned wrong counts from `$countones` on a vector expression
 (8 for a zero vector), so a clean run reported 243 errors. Fix: the sequencer counts differing bits in its own loop.
 
