@@ -73,9 +73,11 @@ cwl15 wl15 vss 8f
 * phase_gen loads: gates of 16 columns
 xpre_load vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=104
 xwen_load vss wen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64
-xiso_load vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58 m=32
+xiso_load vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 xstart_load start 0 0 0 0 se vdd vss se_delay
-xse_load vss se vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
+* se: the local enable inverter of each sense amplifier
+xse_load_n vss se vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xse_load_p vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
 * wire estimates, 60 um across the array and 40 um along the decoder
 cpre_b pre_b vss 12f
 cwen wen vss 12f

@@ -82,7 +82,6 @@ xwen_load vss wen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xiso_load vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 xse_load_n vss se vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
 xse_load_p vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
-xse_cut_load vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
 * wire estimates, 60 um across the array and 40 um along the decoder
 cpre_b pre_b vss 12f
 cwen wen vss 12f
@@ -119,7 +118,8 @@ foreach row 3 12 12 5 10 0 15
     meas tran raised when v(wl$row)=$&low rise=1 from=$&start
     let dropped = -1
     let restored = -1
-    meas tran dropped when v(wl$row)=$&low fall=1 from=$&stop
+    * a read drops its word line at se, before the clock falls
+    meas tran dropped when v(wl$row)=$&low fall=1 from=$&start
     meas tran restored when v(pre_b)=$&high fall=1 from=$&stop
     if released > 0 & raised > 0 & dropped > 0 & restored > 0
       let timed = timed + 1

@@ -55,7 +55,6 @@ xwen_load vss wen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xiso_load vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
 xse_load_n vss se vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=15
 xse_load_p vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=15
-xse_cut_load vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
 * wire estimates, 60 um across the array and 40 um along the decoder
 cpre_b pre_b vss 12f
 cwen wen vss 12f
@@ -86,7 +85,7 @@ cwl_en wl_en vss 8f
 
 .control
 set num_threads=1
-save clk_i se q qb xcol.bl xcol.blb xcol.xcell15.q
+save clk_i se xcol.xsense.cut q qb xcol.bl xcol.blb xcol.xcell15.q
 let half_value = vdd / 2
 set half = $&half_value
 let off_worst = 0
@@ -107,7 +106,8 @@ foreach stored 1 0
     let edge = -1
     let fire = -1
     meas tran edge when v(clk_i)=$half rise=2
-    meas tran fire when v(se)=$half rise=1 from=12n to=17.8n
+    * the split is taken where the sense amplifier closes its isolation, at its local enable
+    meas tran fire when v(xcol.xsense.cut)=$half rise=1 from=12n to=17.8n
     if held_ok = 0
       echo "se_codes: word 15 does not start at $stored"
       echo "se_read $stored $code none"

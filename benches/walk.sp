@@ -9,7 +9,7 @@ yerlatch walk: calibration, then walking ones and zeros over all words
 
 .control
 set num_threads=1
-save v(clk) v(rst_n) v(ready) v(cal_fail) v(strobe) v(done) v(xcore.se) v(xcore.xarray.xcol15.bl) v(xcore.xarray.xcol15.blb)
+save v(clk) v(rst_n) v(ready) v(cal_fail) v(strobe) v(done) v(xcore.xarray.xcol15.xsense.cut) v(xcore.xarray.xcol15.bl) v(xcore.xarray.xcol15.blb)
 + v(a0) v(a1) v(a2) v(a3) v(c0) v(c1) v(c2) v(c3) i(vcore)
 + v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 + v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
@@ -18,12 +18,13 @@ save v(clk) v(rst_n) v(ready) v(cal_fail) v(strobe) v(done) v(xcore.se) v(xcore.
 + v(first_a0) v(first_a1) v(first_a2) v(first_a3) v(first_b0) v(first_b1) v(first_b2) v(first_b3)
 
 * the sequencer raises done after its last check; the stop time is the
-* longest calibration (41 cycles) plus the 64-cycle pattern and margin
+* longest calibration (under 45 cycles) plus the 65-cycle pattern and margin
 stop when v(done) > 0.8
-tran 100p 1150n
+tran 100p 1200n
 
 set filetype=binary
-let se = v(xcore.se)
+* splits are taken where the sense amplifier closes its isolation, at its local enable
+let se = v(xcore.xarray.xcol15.xsense.cut)
 let bl = v(xcore.xarray.xcol15.bl)
 let blb = v(xcore.xarray.xcol15.blb)
 write macro.raw v(clk) v(rst_n) v(ready) v(cal_fail) v(strobe) v(done) se bl blb

@@ -25,26 +25,30 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 
 * access gates
 xwe_b we_q we_b vdd vss phase_gen_inv
-xwl_en_n clk_i cs_q vdd wl_en_n vdd vss phase_gen_nand3
+xwl_en_n clk_i cs_q clk_late wl_en_n vdd vss phase_gen_nand3
 xstart_n clk_i cs_q we_b start_n vdd vss phase_gen_nand3
 xwen_n clk_i cs_q we_q wen_n vdd vss phase_gen_nand3
 
-* drivers
-* wl_en: 16 final nand inputs and the line, about 70 fF
-* four extra stages hold the word line back so that se at code 0 comes first at every
-* corner, with the se driver gated by start and loaded by the isolation cut gates
-xwl_en_d1 wl_en_n wl_en_d1 vdd vss phase_gen_inv wn=1 wp=2
-xwl_en_d2 wl_en_d1 wl_en_d2 vdd vss phase_gen_inv wn=1.5 wp=3
-xwl_en_d3 wl_en_d2 wl_en_d3 vdd vss phase_gen_inv wn=1.5 wp=3
-xwl_en_d4 wl_en_d3 wl_en_d4 vdd vss phase_gen_inv wn=1.5 wp=3
-xwl_en wl_en_d4 wl_en vdd vss phase_gen_inv wn=3 wp=6
+* word-line enable
+* Four stages hold the word line back so that the sense amplifier samples before any split
+* at code 0. They sit on the clock input alone, so wl_en still falls two gates after clk_i.
+* The address latches open on that edge, and a late wl_en lets the next row's word line
+* rise onto bitlines that the last read has discharged.
+xclk_d1 clk_i clk_d1 vdd vss phase_gen_inv wn=0.42 wp=0.84
+xclk_d2 clk_d1 clk_d2 vdd vss phase_gen_inv wn=0.42 wp=0.84
+xclk_d3 clk_d2 clk_d3 vdd vss phase_gen_inv wn=0.42 wp=0.84
+xclk_d4 clk_d3 clk_late vdd vss phase_gen_inv wn=0.42 wp=0.84
+* wl_en: 16 final nand inputs and the line, about 70 fF. se also drops it, so a read stops
+* discharging the bitlines once the latch has its split
+xwl_en wl_en_n se wl_en vdd vss phase_gen_nor2 wn=3 wp=12
+
 * start: se_delay reset, release and driver enable gates
 xstart start_n start vdd vss phase_gen_inv wn=2 wp=4
 * wen: 32 write-driver gates of 2 um
 xwen wen_n wen vdd vss phase_gen_inv wn=3 wp=8
 
 * isolation: open for the whole high phase of a read
-* se is not used here, because the sense amplifier cuts its own isolation path at se
+* iso ignores se, because the sense amplifier cuts its own isolation path at se
 xiso_n start_n iso_n vdd vss phase_gen_inv wn=2 wp=4
 * iso: 32 isolation gates of 1 um
 xiso iso_n iso vdd vss phase_gen_inv wn=4 wp=12

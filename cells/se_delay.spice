@@ -61,7 +61,7 @@ xw3f x c3 c3_b vdd vss se_delay_step
 xw3g x c3 c3_b vdd vss se_delay_step
 xw3h x c3 c3_b vdd vss se_delay_step
 
-* se driver: 16 footer buffers, 32 isolation cut gates and about 60 um of line
+* se driver: the 16 local enable inverters of the sense amplifiers and about 60 um of line
 * x drives it directly to keep the code-0 path one gate long. start_b pulls se down as
 * soon as start falls, because x recovers only as fast as the reset recharges the code
 * capacitors.

@@ -21,7 +21,7 @@ of the plan and the specification.
      - high
      - Input latches (kit dlxtn) are open while the clock is low, so address and data settle during
        precharge. wl_en rises only after the rising edge. Each calibration read of word 15 follows a read of
-       word 0.
+       word 0, which holds the inverse pattern.
      - macro and walk benches (consecutive accesses to complementary words); ``phase_gen`` bench
        (``pre_b_before_wl_ns``)
    * - R2
@@ -89,6 +89,7 @@ of the plan and the specification.
      - With iso = se or wen, the isolation opens at the falling edge after a write while the written bitline is
        still at 0 V, and it closes only after the write driver has turned on, so dout can take the written bit.
      - medium
-     - ``phase_gen`` makes iso = NOT(clk and cs and not we) or se. The isolation never opens in a write cycle
-       or in precharge, and the sense amplifier precharges its own nodes.
+     - ``phase_gen`` makes iso = NOT(clk and cs and not we), and the sense amplifier cuts its own path at its
+       local enable. The isolation never opens in a write cycle or in precharge, and the sense amplifier
+       precharges its own nodes.
      - sequencer hold check after every write, counted in ``read_errors`` at every corner

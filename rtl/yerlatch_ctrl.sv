@@ -31,9 +31,9 @@ module yerlatch_ctrl (
     typedef enum logic [2:0] {
         SYNC,
         WRITE,
+        WRITE_DUMMY,
         READ_DUMMY,
         READ_CAL,
-        READ_NEXT,
         DECIDE,
         HOLD
     } state_t;
@@ -64,6 +64,7 @@ module yerlatch_ctrl (
     logic        engine_cs;
     logic        engine_we;
     logic [3:0]  engine_addr;
+    logic        engine_invert;
     logic        user_port;
 
     always_ff @(negedge clk) begin
@@ -76,6 +77,7 @@ module yerlatch_ctrl (
             engine_cs      <= 1'b0;
             engine_we      <= 1'b0;
             engine_addr    <= 4'd0;
+            engine_invert  <= 1'b0;
             user_port      <= 1'b0;
         end else begin
             case (state)
@@ -86,11 +88,20 @@ module yerlatch_ctrl (
                     engine_addr <= CAL_WORD;
                 end
 
+                // The dummy word takes the inverse pattern, written last. A read with no
+                // split then finds the bitlines' history against the pattern and fails,
+                // whatever the precharge leaves behind.
                 WRITE: begin
-                    state       <= READ_DUMMY;
-                    engine_we   <= 1'b0;
-                    engine_addr <= DUMMY_WORD;
-                    code        <= trial;
+                    state         <= WRITE_DUMMY;
+                    engine_addr   <= DUMMY_WORD;
+                    engine_invert <= 1'b1;
+                end
+
+                WRITE_DUMMY: begin
+                    state         <= READ_DUMMY;
+                    engine_we     <= 1'b0;
+                    engine_invert <= 1'b0;
+                    code          <= trial;
                 end
 
                 READ_DUMMY: begin
@@ -155,7 +166,8 @@ module yerlatch_ctrl (
     end
 
     // port mux
-    wire [15:0] engine_din = second_pattern ? PATTERN_B : PATTERN_A;
+    wire [15:0] engine_pattern = second_pattern ? PATTERN_B : PATTERN_A;
+    wire [15:0] engine_din = engine_invert ? ~engine_pattern : engine_pattern;
 
     assign core_cs   = user_port ? cs   : engine_cs;
     assign core_we   = user_port ? we   : engine_we;

@@ -20,7 +20,8 @@ module yerlatch_seq #(
     output logic [9:0]  compared
 );
 
-    localparam int STEPS = 64;
+    localparam int STEPS = 65;
+    localparam int PRIME_STEP = 16;
 
     // four passes over the 16 words: write, read, write inverse, read
     function automatic logic [15:0] word_data(input int pass, input int word);
@@ -74,9 +75,19 @@ module yerlatch_seq #(
     always @(negedge clk) begin
         if (ready) running = 1'b1;
 
-        if (running && step < STEPS) begin
-            pass = step / 16;
-            word = step_word(step);
+        if (running && step == PRIME_STEP) begin
+            // an unchecked read of word 1 leaves dout opposite to word 0, so the first
+            // checked read toggles every bit whatever calibration read last
+            cs <= 1'b1;
+            we <= 1'b0;
+            addr <= 4'd1;
+            strobe <= 1'b0;
+            issued_read <= 1'b0;
+            issued_write <= 1'b0;
+            step <= step + 1;
+        end else if (running && step < STEPS) begin
+            pass = (step - (step > PRIME_STEP ? 1 : 0)) / 16;
+            word = step_word(step - (step > PRIME_STEP ? 1 : 0));
             cs <= 1'b1;
             we <= pass % 2 == 0;
             addr <= word[3:0];

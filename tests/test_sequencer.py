@@ -19,9 +19,16 @@ def image(request, tmp_path_factory):
 
 def counts(image, *plusargs):
     result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True)
-    found = re.search(r"counts: done=(\d+) errors=(\d+) compared=(\d+)", result.stdout)
+    found = re.search(r"counts: done=(\d+) errors=(\d+) compared=(\d+) code=(\d+)", result.stdout)
     assert found, result.stdout
-    return tuple(int(value) for value in found.groups())
+    return tuple(int(value) for value in found.groups())[:3]
+
+
+def chosen_code(image, *plusargs):
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True)
+    found = re.search(r"counts: .* code=(\d+)", result.stdout)
+    assert found, result.stdout
+    return int(found.group(1))
 
 
 def test_clean_run_compares_every_bit(image):
@@ -42,3 +49,15 @@ def test_run_cut_short_leaves_compares_missing(image):
     done, errors, compared = counts(image, "+stop_ns=700")
     assert done == 0
     assert compared < 512
+
+
+def test_calibration_is_not_fooled_by_the_last_write(image):
+    # reads below the threshold return the last written word, as a read with no split
+    # returns what the precharge left behind
+    assert counts(image, "+history=1") == (1, 0, 512)
+    assert chosen_code(image, "+history=1") == 4 + 2
+
+
+def test_calibration_code_is_first_pass_plus_guard(image):
+    assert chosen_code(image, "+threshold=9") == 9 + 2
+    assert chosen_code(image, "+threshold=14") == 15

@@ -2,7 +2,8 @@
 
 // behavioural core around the macro bench's digital side: reads below code
 // +threshold fail, +flip_read corrupts bit 3 of that read, +disturb_write makes
-// dout follow written data, +stop_ns cuts the run short
+// dout follow written data, +history makes a failing read return the last
+// written word, +stop_ns cuts the run short
 module seq_counts_tb;
     logic clk = 1'b0, rst_n = 1'b0;
     logic [15:0] dout = 16'h0000;
@@ -24,15 +25,17 @@ module seq_counts_tb;
 
     always #5000 clk = ~clk;
 
-    int threshold = 4, flip_read = -1, disturb_write = 0, stop_ns = 1500;
+    int threshold = 4, flip_read = -1, disturb_write = 0, history = 0, stop_ns = 1500;
     int reads = 0;
     logic [15:0] memory [16];
     logic [15:0] next_dout;
+    logic [15:0] last_written = 16'h0000;
 
     initial begin
         void'($value$plusargs("threshold=%d", threshold));
         void'($value$plusargs("flip_read=%d", flip_read));
         void'($value$plusargs("disturb_write=%d", disturb_write));
+        void'($value$plusargs("history=%d", history));
         void'($value$plusargs("stop_ns=%d", stop_ns));
         for (int word = 0; word < 16; word++) memory[word] = word[0] ? 16'h5555 : 16'hAAAA;
     end
@@ -40,9 +43,11 @@ module seq_counts_tb;
     always @(posedge clk) begin
         if (core_cs && core_we) begin
             memory[core_addr] <= core_din;
+            last_written <= core_din;
             if (disturb_write) next_dout <= core_din;
         end else if (core_cs) begin
-            next_dout <= (code >= threshold) ? memory[core_addr] : 16'h0000;
+            if (code >= threshold) next_dout <= memory[core_addr];
+            else next_dout <= history ? last_written : 16'h0000;
             if (ready) begin
                 if (reads == flip_read) next_dout <= memory[core_addr] ^ 16'h0008;
                 reads <= reads + 1;
@@ -55,7 +60,7 @@ module seq_counts_tb;
     initial begin
         #23000 rst_n = 1'b1;
         #(stop_ns * 1000 - 23000);
-        $display("counts: done=%0d errors=%0d compared=%0d", done, errors, compared);
+        $display("counts: done=%0d errors=%0d compared=%0d code=%0d", done, errors, compared, code);
         $finish;
     end
 endmodule

@@ -2,10 +2,10 @@
 
 Yerlatch is a 16-word by 16-bit synchronous SRAM macro on SKY130 at 1.8 V, for the sample and configuration buffer
 of a sensor chip. It reads every word from 1.6 to 1.95 V and from -40 to 125 C because it calibrates its own
-sense-enable timing after reset. A controller writes a known pattern into word 15, steps a 4-bit delay code up from
-the shortest delay until that word reads back, adds two codes of guard and holds the result. The sense-enable delay
-line starts beside the final row decode, and its programmable stage is starved by replicas of the bitcell's read
-stack, so one code step is worth about the same bitline split at every corner. Calibration absorbs the rest: the
+sense-enable timing after reset. A controller writes a known pattern into word 15 and its inverse into word 0,
+steps a 4-bit delay code up from the shortest delay until word 15 reads back, adds two codes of guard and holds
+the result. The sense-enable delay line starts beside the final row decode, and its programmable stage is starved
+by replicas of the bitcell's read stack, so the delay follows the cell current. Calibration absorbs the rest: the
 untracked spread between the sense path and the word-line path, sense-amplifier offset and replica mismatch.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's transistors. The controller is synthesisable

@@ -21,6 +21,58 @@ a missing access edge also hid `read_errors`. Fix: `benches/macro_post.py` leave
 cannot measure (its row then fails as not measured) and exits non-zero only when the rawfile itself is missing
 or garbled.
 
+**Words overwritten at the falling edge.** In the first whole-macro run at tt, words 10 and 6 read back the value
+of the word read just before them (11 and 7) in the descending read pass. The four inverters that delay wl_en
+delayed its falling edge too, while the address latches open on that edge. The next row's word line rose for a
+moment onto bitlines that the previous read had fully discharged, and the cells flipped. Fix: the delay stages
+sit on the clock input of the wl_en gate alone, so wl_en falls two gates after clk_i, and se also drops wl_en,
+so a read no longer discharges its bitlines fully.
+
+## Column
+
+**Offset with no mismatch.** The sense amplifier with q/qb on the bare latch nodes had 23 mV of offset at tt and no
+mismatch, because the output latch behind it loads q and qb by the state it holds. Fix: two inverters on each
+side between the latch node and q/qb. The offset with no mismatch is now 0.02 mV.
+
+**Slow latch at ss_cold.** A 2/0.5 pull-down pair took 0.41 ns to resolve 60 mV, and a 10 mV split left both
+outputs high after 1 ns, so the offset search read undecided outputs. Fix: a 4/0.25 pair of the same area.
+
+## Sense timing
+
+**Code 0 gave 378 mV of split.** The se path (detector, NAND2 and a heavy driver) was three gates longer than the
+word-line path. Fix: the starved node drives a high-threshold se driver directly, with 12 replica stacks.
+
+**The latch decided after se.** iso closed about 90 ps after se, behind a NOR2 and an inverter on a heavily loaded
+se, and the latch kept taking charge from the bitlines until then. Reads passed five or six codes before any
+split showed at se, so the calibrated code had about 0 mV at se. Fix: a PMOS gated by se in series with each
+isolation device, and the footer driven through two local inverters, so the path is cut before the latch draws
+current.
+
+**se waited for the starved node to recharge.** se fell only when the reset PMOS had recharged the node and the
+code capacitors. Fix: the se driver is a NOR of the starved node and start_b, so se falls with start.
+
+**pre_b fell before the word line was low.** A fixed six-inverter delay was shorter than the wl_en-to-row fall
+path at tt. Fix: pre_b waits for a replica row driven from wl_en.
+
+**Inverted reads at the calibrated code.** In the whole macro at tt, every read at the chosen code returned the
+inverse of the word, while calibration had passed at lower codes. The footer fired in the middle of the slow
+global se edge. The cut device on the side whose bitline falls has the lower source voltage, so it stays on until
+its gate nears the supply, and that latch node still carried its bitline and fell slower than the other. Fix: two
+local inverters square se up for the cut gates, and the footer follows four stages later.
+
+**Code 0 passed after the local enable.** With the local enable the latch samples about 100 ps after the global se
+crosses half supply, and at tt code 0 already found enough split. Fix: two more stages on the clock input of the
+wl_en gate, and the benches take the split at the local enable, where the latch stops taking charge from the
+bitlines.
+
+**Calibration passed on undecided reads.** At ss_cold the early codes fire se before wl_en, so no word line rose,
+yet both patterns read back at code 0 and the macro then failed 288 bits. At tt the first pattern passed at code 1
+against a first real pass at code 4. With no split the latch hung undecided until the clock fell. The cut devices
+then reopened while the footer was still on, and the latch resolved on whatever the bitlines held by then, often
+the word itself. Fix: the cut reopens only after the footer is off, and the pull-down pair carries a few
+millivolts of built-in offset, so a read with no split resolves at once to all ones. The controller also writes
+the inverse pattern into word 0 after the pattern into word 15, so the bitlines' history works against a pass.
+
 ## Sizing tables and output latch
 
 **Lost vectors in the latch bench.** `linearize` opens a new plot, so vectors made before it were gone and
