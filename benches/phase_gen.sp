@@ -23,8 +23,10 @@ xwe we_src clk_i vss vss vdd vdd we_q sky130_fd_sc_hd__dlxtn_1
 
 xphase clk_i cs_q we_q se pre_b wl_en wen start iso vdd vss phase_gen
 xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
-* code 5
-xdelay start vdd 0 vdd 0 se vdd vss se_delay
+* code 15, the longest that calibration can choose: se then falls latest, so a read's word line
+* drops closest to the clock's falling edge, and at every corner se fires after the word line rose
+* (at ss_cold a short code fires se before wl_en, and no word line rises at all)
+xdelay start vdd vdd vdd vdd se vdd vss se_delay
 
 * word-line loads: 16 columns, half the pass gates see a low cell node
 xon0 vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16

@@ -75,8 +75,10 @@ of the plan and the specification.
    * - R10
      - A 106-cycle macro run on about 3,000 BSIM4 devices could exceed the 30-minute run limit.
      - high
-     - Ten cycles were timed at ss_cold first, and the bench's time was cut by saving only the figures' nodes,
-       KLU and the default truncation tolerance beside the XSPICE bridges (``xtrtol=7``).
+     - Ten cycles were timed at ss_cold first, and the bench's time was cut by saving only the figures' nodes
+       and KLU. A looser truncation tolerance (``xtrtol=7``) was tried and dropped: it stepped over a
+       sense-amplifier decision (doc/failures.md). A whole run takes 24 to 29 minutes a corner, under the
+       bench's 40-minute limit.
      - bench times in the README
    * - D1
      - A die calibrated hot at high supply holds its code while it cools to -40 C at 1.6 V. The untracked

@@ -34,7 +34,55 @@ SystemVerilog and runs inside ngspice through `d_cosim` in the macro benches.
 
 ## Results
 
-PENDING_RESULTS
+Figures of the schematic (every block as transistors; the column is not drawn yet, so rows that name the
+extracted column are judged on the schematic). Runs of 2026-12-25 on this machine, one ngspice thread each:
+macro and walk rows from `signoff sim signoff/yerlatch.toml macro --corner C -j 1` (and `walk --corner tt`),
+the rest from `signoff sim signoff/yerlatch.toml sa_offset snm column_rw dout_latch decoder phase_gen -j 2`.
+
+| row (lock) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|
+| checkerboard_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met, schematic |
+| walking_errors (bits) | 0, tt | 0 | | | | | met, schematic |
+| calibration_cycles | at most 64 | 19 | 23 | 19 | 19 | 21 | met |
+| split_at_sense (mV) | at least 60 | 512.2 | 707.4 | 469.5 | 822.9 | 418.4 | met, schematic |
+| access_time (ns) | at most 5 | 1.217 | 2.052 | 0.971 | 1.743 | 1.582 | met, schematic |
+| access_time_stretch (ns) | at most 3.5 | 1.217 | 2.052 | 0.971 | 1.743 | 1.582 | met, schematic |
+| read_energy (pJ) | at most 6, tt | 11.37 | 8.52 | 15.57 | 8.13 | 10.19 | **unmet**, pending |
+| sense_offset_sigma (mV, 30 samples) | at most 12 | 5.94 | 5.45 | 6.87 | 5.22 | 6.67 | met |
+| read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met |
+| model_split_agreement | at most 15 % | | | | | | pending: model not built |
+| model_bit_failure (stretch) | at most 1 ppm | | | | | | pending: model not built |
+| controller_bench, controller_reset | 0 | | | | | | pending: not built |
+| controller_route, _setup, _hold, _derate | | | | | | | pending: flow script not built |
+
+Rows of the project's own configuration, same runs:
+
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| checkerboard_errors_typical (bits) | 0, tt | 0 | | | | |
+| calibration_searches: first passing code | at least 1 | 3 | 5 | 3 | 3 | 4 |
+| precharge_before_wordline (ns), code 15 | at least 0 | 0.223 | 0.387 | 0.155 | 0.298 | 0.307 |
+| wordline_before_precharge (ns), code 15 | at least 0 | 0.198 | 0.333 | 0.145 | 0.245 | 0.274 |
+
+Calibration at each corner (macro bench, same runs): first passing code of the checkerboard search kA, of the
+inverse search kB, and the code chosen (kB + 2):
+
+| corner | kA | kB | code | split at sense-enable, mV |
+|---|---|---|---|---|
+| tt | 3 | 3 | 5 | 512.2 |
+| ss_cold | 5 | 5 | 7 | 707.4 |
+| ff_hot | 3 | 3 | 5 | 469.5 |
+| sf_cold | 3 | 3 | 5 | 822.9 |
+| fs_hot | 4 | 4 | 6 | 418.4 |
+
+At tt, `make cal` lists the calibration reads of word 15: codes 0, 1 and 2 fire sense-enable before any split
+(0.0 mV) and fail; code 3 passes with 60.4 mV (checkerboard) and 75.0 mV (inverse); the guard of two codes
+gives 512.2 mV at the chosen code 5.
+
+Simulation cost (R10): reset and 10 cycles of the macro at ss_cold took 394 s of wall time on one thread,
+with about nine runs sharing eight cores (2026-12-25, truncation-error factor 7; the factor is now 1, which costs
+about a third more). A whole macro run (reset, calibration, 65 accesses) takes 24 to 29 minutes a corner on one
+thread with six runs sharing eight cores (2026-12-25).
 
 ## Using it
 

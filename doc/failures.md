@@ -28,6 +28,13 @@ moment onto bitlines that the previous read had fully discharged, and the cells 
 sit on the clock input of the wl_en gate alone, so wl_en falls two gates after clk_i, and se also drops wl_en,
 so a read no longer discharges its bitlines fully.
 
+**A wrong read that was a time step.** The whole macro at sf_cold read word 0 wrong in all 16 bits right after
+the writes, with 170 mV between the latch nodes when the footer fired. The rawfile held a single 80 ps step from
+before the footer to after the decision: with the truncation-error factor (trtol) set back to 7 beside the XSPICE
+bridges, ngspice stepped over the latch's regeneration, and the other macro runs had passed on the same coarse
+steps. Fix: the `[spice]` options keep the factor that ngspice sets beside XSPICE (1), which costs about a third
+more run time.
+
 ## Column
 
 **Offset with no mismatch.** The sense amplifier with q/qb on the bare latch nodes had 23 mV of offset at tt and no
@@ -72,6 +79,11 @@ then reopened while the footer was still on, and the latch resolved on whatever 
 the word itself. Fix: the cut reopens only after the footer is off, and the pull-down pair carries a few
 millivolts of built-in offset, so a read with no split resolves at once to all ones. The controller also writes
 the inverse pattern into word 0 after the pattern into word 15, so the bitlines' history works against a pass.
+
+**Phase bench with no word line at ss_cold.** The phase_gen bench held the se_delay code at 5. At ss_cold that code
+fires se before wl_en, so the first read raised no word line and the ordering figures were not printed. Fix: the
+bench holds code 15, the longest that calibration can choose, where a read's word line drops closest to the
+falling clock edge.
 
 ## Sizing tables and output latch
 
