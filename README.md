@@ -84,6 +84,22 @@ with about nine runs sharing eight cores (2026-12-25, truncation-error factor 7;
 about a third more). A whole macro run (reset, calibration, 65 accesses) takes 24 to 29 minutes a corner on one
 thread with six runs sharing eight cores (2026-12-25).
 
+Bench times in CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 27 minutes in all; `signoff run`
+took 1638 s for its spec check), from each run folder's deck and log times:
+
+| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| macro | 1473 s | 1539 s | 1416 s | 1636 s | 1391 s |
+| walk | 1478 s | | | | |
+| sa_offset, each of 30 samples | 5 to 8 s | 5 to 8 s | 5 to 8 s | 5 to 7 s | 5 to 6 s |
+| snm, each of 30 samples | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s |
+| phase_gen | 24 s | 24 s | 23 s | 24 s | 19 s |
+
+The design benches column_rw, dout_latch, decoder and se_codes print figures for the blocks but carry no row, so
+`signoff run` does not run them; run them with `signoff sim signoff/yerlatch.toml BENCH --corner C`. The last
+runs of column_rw, dout_latch and decoder (2026-12-25, all five corners, schematic) gave col_errors 0, latch_errors 0
+and wl_wrong 0 at every corner; se_codes was last run at tt and ss_cold (2026-12-25).
+
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and
