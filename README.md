@@ -98,7 +98,8 @@ took 1638 s for its spec check), from each run folder's deck and log times:
 The design benches column_rw, dout_latch, decoder and se_codes print figures for the blocks but carry no row, so
 `signoff run` does not run them; run them with `signoff sim signoff/yerlatch.toml BENCH --corner C`. The last
 runs of column_rw, dout_latch and decoder (2026-12-25, all five corners, schematic) gave col_errors 0, latch_errors 0
-and wl_wrong 0 at every corner; se_codes was last run at tt and ss_cold (2026-12-25).
+and wl_wrong 0 at every corner. se_codes (one column with its phase and delay blocks, 2026-12-25) first reads back
+at code 4 at tt (93.2 mV), 6 at ss_cold (327.4 mV) and 3 at ff_hot (54.7 mV).
 
 ## Using it
 
