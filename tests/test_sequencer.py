@@ -17,18 +17,20 @@ def image(request, tmp_path_factory):
     return path
 
 
-def counts(image, *plusargs):
+def run(image, *plusargs):
+    """done, errors, compared and the chosen code of one run of the bench."""
     result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True)
     found = re.search(r"counts: done=(\d+) errors=(\d+) compared=(\d+) code=(\d+)", result.stdout)
     assert found, result.stdout
-    return tuple(int(value) for value in found.groups())[:3]
+    return tuple(int(value) for value in found.groups())
+
+
+def counts(image, *plusargs):
+    return run(image, *plusargs)[:3]
 
 
 def chosen_code(image, *plusargs):
-    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, check=True)
-    found = re.search(r"counts: .* code=(\d+)", result.stdout)
-    assert found, result.stdout
-    return int(found.group(1))
+    return run(image, *plusargs)[3]
 
 
 def test_clean_run_compares_every_bit(image):
@@ -54,8 +56,7 @@ def test_run_cut_short_leaves_compares_missing(image):
 def test_calibration_is_not_fooled_by_the_last_write(image):
     # reads below the threshold return the last written word, as a read with no split
     # returns what the precharge left behind
-    assert counts(image, "+history=1") == (1, 0, 512)
-    assert chosen_code(image, "+history=1") == 4 + 2
+    assert run(image, "+history=1") == (1, 0, 512, 4 + 2)
 
 
 def test_calibration_code_is_first_pass_plus_guard(image):
