@@ -47,6 +47,7 @@ module yerlatch_seq #(
     endfunction
 
     int          step;
+    int          pattern_step;
     int          pass;
     int          word;
     logic        running;
@@ -86,8 +87,10 @@ module yerlatch_seq #(
             issued_write <= 1'b0;
             step <= step + 1;
         end else if (running && step < STEPS) begin
-            pass = (step - (step > PRIME_STEP ? 1 : 0)) / 16;
-            word = step_word(step - (step > PRIME_STEP ? 1 : 0));
+            // the pattern's own step count, with the priming read left out
+            pattern_step = step > PRIME_STEP ? step - 1 : step;
+            pass = pattern_step / 16;
+            word = step_word(pattern_step);
             cs <= 1'b1;
             we <= pass % 2 == 0;
             addr <= word[3:0];
