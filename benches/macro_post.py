@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 EXPECTED_COMPARES = 512
+SUPPLY_NETS = ("col", "timing", "io")
 
 
 class MeasureError(Exception):
@@ -118,26 +119,61 @@ def access_time(waves, windows, bits, level):
     return worst
 
 
-def sense_splits(waves, windows, level, sense="v(se)", bitline="v(bl)", bitline_b="v(blb)"):
-    """Bitline split |bl - blb| where se first rises through the level in each window."""
+def first_rise(time, values, level, start, end, what):
+    rises = crossings(time, values, level, 1)
+    inside = rises[(rises > start) & (rises <= end)]
+    if inside.size == 0:
+        raise MeasureError(f"{what} never rises through {level:.3g} V in the read at {start * 1e9:.3f} ns")
+    return inside[0]
+
+
+def split_at(waves, when, positive, negative):
     time = vector(waves, "time")
-    rises = crossings(time, vector(waves, sense), level, 1)
-    splits = []
-    for start, end in windows:
-        inside = rises[(rises > start) & (rises <= end)]
-        if inside.size == 0:
-            raise MeasureError(f"se never fires in the read at {start * 1e9:.3f} ns")
-        when = inside[0]
-        splits.append(abs(value_at(time, vector(waves, bitline), when) - value_at(time, vector(waves, bitline_b), when)))
+    return abs(value_at(time, vector(waves, positive), when) - value_at(time, vector(waves, negative), when))
+
+
+def sense_splits(waves, windows, vdd, sense="v(se)", latch="v(latch)", latch_b="v(latch_b)"):
+    """Split |latch - latch_b| that the far column's latch holds where its footer input rises
+    through 10 % of vdd, one a window."""
+    time = vector(waves, "time")
+    footer = vector(waves, sense)
+    splits = [split_at(waves, first_rise(time, footer, 0.1 * vdd, start, end, "se"), latch, latch_b)
+              for start, end in windows]
     if not splits:
         raise MeasureError("no strobed read")
     return splits
 
 
-def cycle_energy(waves, windows, supply_volts, current="i(vcore)"):
-    """Mean energy drawn from the supply over each window; the source current is negative when it delivers."""
+def bitline_splits(waves, windows, vdd, isolation="v(iso)", bitline="v(bl)", bitline_b="v(blb)"):
+    """Split |bl - blb| where iso starts to rise (10 % of vdd) at the sense moment, one a window.
+    iso falls at the start of a read, so its first rise through 10 % inside the window is the
+    sense moment."""
     time = vector(waves, "time")
-    drawn = -vector(waves, current)
+    closing = vector(waves, isolation)
+    splits = [split_at(waves, first_rise(time, closing, 0.1 * vdd, start, end, "iso"), bitline, bitline_b)
+              for start, end in windows]
+    if not splits:
+        raise MeasureError("no strobed read")
+    return splits
+
+
+def follow_ratio(latch_splits, bitline_splits_):
+    """Smallest share, in percent, of the bitline split that the latch holds, read by read."""
+    if len(latch_splits) != len(bitline_splits_) or not latch_splits:
+        raise MeasureError("latch and bitline splits do not pair up")
+    ratios = []
+    for held, bitline in zip(latch_splits, bitline_splits_):
+        if bitline <= 0:
+            raise MeasureError("no bitline split at the sense moment")
+        ratios.append(100 * held / bitline)
+    return min(ratios)
+
+
+def cycle_energy(waves, windows, supply_volts, current="i(vcore)", sign=-1):
+    """Mean energy drawn from a supply over each window. The macro's own source delivers with a
+    negative current (sign -1); an ammeter in series with a supply net reads positive (sign +1)."""
+    time = vector(waves, "time")
+    drawn = sign * vector(waves, current)
     energies = []
     for start, end in windows:
         grid = np.concatenate([[start], time[(time > start) & (time < end)], [end]])
@@ -145,6 +181,15 @@ def cycle_energy(waves, windows, supply_volts, current="i(vcore)"):
     if not energies:
         raise MeasureError("no strobed read")
     return float(np.mean(energies))
+
+
+def energy_parts(waves, windows, supply_volts, total):
+    """Read energy of each supply net; the parts must add up to the macro's total."""
+    parts = {net: cycle_energy(waves, windows, supply_volts, f"i(v{net})", sign=1) for net in SUPPLY_NETS}
+    if abs(sum(parts.values()) - total) > 0.01 * abs(total) + 1e-15:
+        raise MeasureError(f"supply parts add up to {sum(parts.values()) * 1e12:.4g} pJ, "
+                           f"not the total of {total * 1e12:.4g} pJ")
+    return parts
 
 
 def calibration_cycles(waves, level, clock="v(clk)", reset="v(rst_n)", ready="v(ready)"):
@@ -163,19 +208,21 @@ def calibration_cycles(waves, level, clock="v(clk)", reset="v(rst_n)", ready="v(
     return int(np.count_nonzero((rises > release) & (rises <= ready_at[0])))
 
 
-def calibration_reads(waves, level, addr_bits, code_bits, sense="v(se)", bitline="v(bl)",
-                      bitline_b="v(blb)", ready="v(ready)"):
-    """Code and split of every sense of the calibration word before ready."""
+def calibration_reads(waves, vdd, addr_bits, code_bits, sense="v(se)", latch="v(latch)",
+                      latch_b="v(latch_b)", ready="v(ready)"):
+    """Code and latch split of every sense of the calibration word before ready. The split is
+    signed latch - latch_b, so its sign tells which value the latch was given."""
+    level = vdd / 2
     time = vector(waves, "time")
     readies = crossings(time, vector(waves, ready), level, 1)
     end = readies[0] if readies.size else time[-1]
     reads = []
-    for when in crossings(time, vector(waves, sense), level, 1):
+    for when in crossings(time, vector(waves, sense), 0.1 * vdd, 1):
         if when >= end:
             break
         if bus_value(waves, addr_bits, level, when) != 15:
             continue
-        split = value_at(time, vector(waves, bitline), when) - value_at(time, vector(waves, bitline_b), when)
+        split = value_at(time, vector(waves, latch), when) - value_at(time, vector(waves, latch_b), when)
         reads.append((bus_value(waves, code_bits, level, when), split))
     return reads
 
@@ -204,13 +251,17 @@ def main(argv=None):
 
     # a figure that cannot be measured is left out, so its row fails as not measured;
     # the exit status stays 0 so that the other figures of the run still count
-    def report(name, compute, form="{:.4g}"):
+    def attempt(name, compute):
         try:
-            value = compute()
+            return compute()
         except MeasureError as error:
             print(f"macro_post: {name} not measured: {error}", file=sys.stderr)
             return None
-        print(f"{name} = {form.format(value)}")
+
+    def report(name, compute, form="{:.4g}"):
+        value = attempt(name, compute)
+        if value is not None:
+            print(f"{name} = {form.format(value)}")
         return value
 
     try:
@@ -241,12 +292,22 @@ def main(argv=None):
         print(f"macro_post: no read windows: {error}", file=sys.stderr)
         return 0
     print(f"timed_reads = {len(windows)}")
-    report("split_mv", lambda: 1e3 * min(sense_splits(waves, windows, level)))
+    latch = attempt("split_mv", lambda: sense_splits(waves, windows, vdd))
+    bitline = attempt("bl_split_mv", lambda: bitline_splits(waves, windows, vdd))
+    if latch is not None:
+        print(f"split_mv = {1e3 * min(latch):.4g}")
+    if bitline is not None:
+        print(f"bl_split_mv = {1e3 * min(bitline):.4g}")
+    if latch is not None and bitline is not None:
+        report("latch_follow_pct", lambda: follow_ratio(latch, bitline))
     report("access_ns", lambda: 1e9 * access_time(waves, windows, bus("dout", 16), level))
-    report("read_energy_pj", lambda: 1e12 * cycle_energy(waves, windows, vdd))
+    total = report("read_energy_pj", lambda: 1e12 * cycle_energy(waves, windows, vdd))
+    parts = None if total is None else attempt("energy parts", lambda: energy_parts(waves, windows, vdd, total * 1e-12))
+    for net, energy in (parts or {}).items():
+        print(f"read_energy_{net}_pj = {energy * 1e12:.4g}")
 
     if options.cal:
-        for index, (code, split) in enumerate(calibration_reads(waves, level, bus("a", 4), bus("c", 4))):
+        for index, (code, split) in enumerate(calibration_reads(waves, vdd, bus("a", 4), bus("c", 4))):
             print(f"cal_read_{index}: code {code}, split {1e3 * split:+.1f} mV")
     return 0
 

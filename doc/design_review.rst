@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and worked from the
 requirements and the plan alone. Each finding below comes with its failing case, the fix that the design
-carries, and the test or run that covers it. A second set of cases (D1, D2) was raised later from a reading
-of the plan and the specification.
+carries, and the test or run that covers it. R1 to R10 came from the first round. R11 to R20 came from the
+second, after the first cut had run at five corners and its waveforms had been read at the calibrated codes;
+the sense path was then rebuilt as the second revision of the plan describes.
 
 .. list-table::
    :header-rows: 1
@@ -36,14 +37,14 @@ of the plan and the specification.
        at code 0 and the delay is fixed in effect.
      - high
      - ``se_delay`` starts from wl_en beside the final decode. Its programmable stage is starved by replicas of
-       the cell's read stack.
+       the cell's read stack (see R11 and R16 for the second revision).
      - ``se_codes`` bench (split at every code); the macro bench prints the first passing codes
        (``cal_first_a``, ``cal_first_b``), which must be above 0
    * - R4
      - With se low during a write, the isolation devices are open and dout follows the bitline that the write
        driver holds at 0 V.
      - medium
-     - The isolation is open only in the high phase of a read, until se fires (see D2).
+     - The isolation is closed whenever rd is low, so a write never opens it (see R19).
      - sequencer hold check, counted in ``read_errors`` at every corner
    * - R5
      - A run cut short, or a calibration that never ends, prints zero errors.
@@ -80,18 +81,75 @@ of the plan and the specification.
        sense-amplifier decision (doc/failures.md). A whole run takes 24 to 29 minutes a corner, under the
        bench's 40-minute limit.
      - bench times in the README
-   * - D1
-     - A die calibrated hot at high supply holds its code while it cools to -40 C at 1.6 V. The untracked
-       spread between the sense and word-line paths then has only the two guard codes to absorb it.
+   * - R11
+     - The code set the width of a word-line glitch, not the sense moment. se rose before the far word line
+       and dropped it, so the split went 0, 93 and 417 mV over two codes of 17 ps at tt.
      - high
-     - Not built yet. The rule for ``se_delay`` is that one code must be worth about the same split at every
-       corner, so a held code keeps at least 60 mV over supply and temperature drift.
-     - runs that read at one extreme with the code calibrated at the other, listed in ``signoff/pending``
-   * - D2
-     - With iso = se or wen, the isolation opens at the falling edge after a write while the written bitline is
-       still at 0 V, and it closes only after the write driver has turned on, so dout can take the written bit.
+     - No delay in the word-line path. The sense path starts from wl_en beside the final decode with a
+       replica NAND, driver and lighter word-line load. The word line is dropped by ``sensed`` only after
+       isolation has closed, so nothing races it.
+     - ``code_zero_split``, ``code_step`` and ``code_step_largest`` rows (se_codes bench) at every corner;
+       ``latch_follows_bitline`` row (macro bench)
+   * - R12
+     - Each sense amplifier buffered se through eight local nodes (160 ps to the cut and 230 ps to the footer at
+       tt), plain gates that track neither the cell nor each other.
+     - high
+     - Two global lines from ``se_delay`` drive all 16 sense amplifiers: iso closes the isolation pairs at the
+       sense moment and se fires the footers. No local enable logic is left.
+     - ``split_at_sense`` and ``latch_follows_bitline`` rows at the far column; drift and column_mc rows
+   * - R13
+     - Read energy was 11.37 pJ at tt against the 6 pJ limit, with no budget per share and no way to measure one.
+     - high
+     - Energy budget by share; the core has three supply nets (vdd_col, vdd_timing, vdd_io), and the macro
+       bench prints the energy of each. The local chains are gone and the starved stage's load is small.
+     - ``read_energy`` row with ``read_energy_col_pj``, ``read_energy_timing_pj`` and ``read_energy_io_pj``;
+       column_energy bench for the bitline and sense-amplifier shares
+   * - R14
+     - A die calibrated at 1.95 V and 125 C reads at 1.6 V and -40 C (and the reverse). On the first cut the
+       code held at ff_hot gave no split at all at ss_cold.
+     - high
+     - The sense path's fixed part is a replica of the word-line path, and one code step is a nearly constant
+       split, so the two guard codes cover the drift.
+     - ``drift_errors`` and ``drift_split`` rows (drift bench, both ways) at every corner's process; the other
+       diagonal in ``make crossings``
+   * - R15
+     - Mismatch and drift runs of the whole macro would add hours, and six macro runs hold about 16 GB.
+     - high
+     - Mismatch and drift run the far column with its timing path, never the macro. Extraction is capacitance
+       only. At most six macro-class runs side by side.
+     - bench times in the README; the CI run's time
+   * - R16
+     - A sense path that copies the word-line path and then adds stages closes isolation 45 ps or more after the
+       far cell conducts, so code 0 passes and the held code is always 2.
+     - high
+     - The replica drives a lighter load, so it leads the far word line by the code-0 stage, the iso driver
+       and line and about 25 ps. The starved node, ``sensed``, iso and se are released by rd only.
+     - ``code_zero_split`` row; ``calibration_searches`` row (first passing code above 0)
+   * - R17
+     - The energy table sat below the circuit's own node capacitance (about 5.2 pJ before crowbar current).
+     - high
+     - Each share rebuilt from node capacitances; footers, isolation devices and precharge at the smallest
+       that meet their timing at ss_cold; ``sensed`` drops the word line.
+     - ``read_energy`` row and its printed parts
+   * - R18
+     - A PMOS isolation device stops conducting only when its gate is within |Vtp| of its bitline (about 41 %
+       of vdd at ss_cold, over 80 % at ff_hot), so a footer one gate behind iso raced it, and a split taken at
+       vdd/2 or on the bitlines overstated what the latch held.
+     - high
+     - se is fired by a detector at the far end of iso that switches above 90 % of vdd. The split figure is
+       the latch's own, taken where se starts (10 % of vdd), and it must be at least 85 % of the bitline
+       split where iso starts to rise.
+     - ``split_at_sense`` and ``latch_follows_bitline`` rows (macro bench)
+   * - R19
+     - iso reopened at the falling edge of a write while the written bitline was near 0 V, and the latch node
+       shared its charge with it, so dout could take the written bit.
      - medium
-     - ``phase_gen`` makes iso = NOT(clk and cs and not we), and the sense amplifier cuts its own path at its
-       local enable. The isolation never opens in a write cycle or in precharge, and the sense amplifier
-       precharges its own nodes.
-     - sequencer hold check after every write, counted in ``read_errors`` at every corner
+     - iso is high whenever rd is low and falls only when a read starts, after pre_b has risen.
+     - sequencer hold check after every write, counted in ``read_errors``; phase_gen bench
+   * - R20
+     - CI time: six macro runs of 29 to 35 minutes with the extracted column and about 235 CPU-minutes of other
+       benches put CI near 90 minutes.
+     - medium
+     - CI runs 10 column_mc samples at ss_cold and ff_hot; 30 at every corner is ``make mismatch``. Searches use
+       short transients. Macro runs start from their .ic states without an operating point (``uic``).
+     - bench times and CPU-minutes in the README

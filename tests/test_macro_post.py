@@ -84,21 +84,59 @@ def test_access_time_fails_when_a_bit_does_not_toggle(time):
         post.access_time(waves, windows, ["v(dout0)", "v(dout1)"], LEVEL)
 
 
-def test_split_is_taken_at_sense_enable_and_smallest_wins(time):
+def falling_line(time, starts, rate_v_per_s):
+    """VDD until each start, then falling at the rate for 1 ns."""
+    wave = np.full_like(time, VDD)
+    for start in starts:
+        after = (time > start) & (time < start + 1 * NS)
+        wave[after] = VDD - (time[after] - start) * rate_v_per_s
+    return wave
+
+
+def pulses(time, rises, width=1e-12):
+    """A line that rises at each time (through 10 % of VDD at exactly that time) and falls 4 ns later."""
+    wave = np.zeros_like(time)
+    for rise in rises:
+        # a ramp of 10 ps whose 10 % point falls on `rise`
+        wave = wave + edge(time, rise + 4e-12, width=10e-12) - edge(time, rise + 4 * NS)
+    return wave
+
+
+def test_latch_split_is_taken_where_se_reaches_ten_percent(time):
     waves = two_reads(time)
-    # bl flat, blb falls 1 mV/ps from the clock edge; se fires 60 ps and 90 ps after it
-    waves["v(bl)"] = np.full_like(time, VDD)
-    blb = np.full_like(time, VDD)
-    for rise in (10, 30):
-        after = (time > rise * NS) & (time < (rise + 1) * NS)
-        blb[after] = VDD - (time[after] - rise * NS) * 1e9
-    waves["v(blb)"] = blb
+    # latch flat, latch_b falls 1 mV/ps from the clock edge; se reaches 10 % 60 and 90 ps after it
+    waves["v(latch)"] = np.full_like(time, VDD)
+    waves["v(latch_b)"] = falling_line(time, (10 * NS, 30 * NS), 1e9)
     for first, second in ((60e-12, 90e-12), (90e-12, 60e-12)):
-        waves["v(se)"] = (edge(time, 10 * NS + first, width=1e-12) - edge(time, 15 * NS)
-                          + edge(time, 30 * NS + second, width=1e-12) - edge(time, 35 * NS))
-        splits = post.sense_splits(waves, post.read_windows(waves, LEVEL), LEVEL)
+        waves["v(se)"] = pulses(time, (10 * NS + first, 30 * NS + second))
+        splits = post.sense_splits(waves, post.read_windows(waves, LEVEL), VDD)
         assert min(splits) == pytest.approx(0.060, abs=0.002)
         assert max(splits) == pytest.approx(0.090, abs=0.002)
+
+
+def test_bitline_split_is_taken_where_iso_starts_to_rise(time):
+    waves = two_reads(time)
+    # bl falls 2 mV/ps; iso is high, falls at the clock edge and rises again 50 and 80 ps later
+    waves["v(bl)"] = falling_line(time, (10 * NS, 30 * NS), 2e9)
+    waves["v(blb)"] = np.full_like(time, VDD)
+    for first, second in ((50e-12, 80e-12), (80e-12, 50e-12)):
+        iso = np.full_like(time, VDD)
+        for start, close in ((10 * NS, first), (30 * NS, second)):
+            iso = iso - edge(time, start, width=10e-12) + edge(time, start + close + 4e-12, width=10e-12)
+        waves["v(iso)"] = iso
+        splits = post.bitline_splits(waves, post.read_windows(waves, LEVEL), VDD)
+        assert sorted(splits) == pytest.approx([0.100, 0.160], abs=0.004)
+
+
+def test_follow_ratio_is_the_worst_read():
+    assert post.follow_ratio([0.09, 0.05], [0.10, 0.10]) == pytest.approx(50)
+    assert post.follow_ratio([0.05, 0.09], [0.10, 0.10]) == pytest.approx(50)
+    # a latch that holds less than its bitlines in one read and more in another
+    assert post.follow_ratio([0.12, 0.08], [0.10, 0.16]) == pytest.approx(50)
+    with pytest.raises(post.MeasureError):
+        post.follow_ratio([0.1], [0.1, 0.1])
+    with pytest.raises(post.MeasureError):
+        post.follow_ratio([0.1], [0.0])
 
 
 def test_energy_sign_and_scale(time):
@@ -107,6 +145,28 @@ def test_energy_sign_and_scale(time):
     waves["i(vcore)"] = np.full_like(time, -1e-3)
     energy = post.cycle_energy(waves, post.read_windows(waves, LEVEL), VDD)
     assert energy == pytest.approx(18e-12, rel=1e-3)
+
+
+def test_energy_parts_read_their_ammeters_and_add_up(time):
+    waves = two_reads(time)
+    windows = post.read_windows(waves, LEVEL)
+    # 0.6, 0.3 and 0.1 mA into the three nets, 1 mA out of the macro's source
+    waves["i(vcol)"] = np.full_like(time, 0.6e-3)
+    waves["i(vtiming)"] = np.full_like(time, 0.3e-3)
+    waves["i(vio)"] = np.full_like(time, 0.1e-3)
+    waves["i(vcore)"] = np.full_like(time, -1e-3)
+    total = post.cycle_energy(waves, windows, VDD)
+    parts = post.energy_parts(waves, windows, VDD, total)
+    assert parts["col"] == pytest.approx(10.8e-12, rel=1e-3)
+    assert parts["timing"] == pytest.approx(5.4e-12, rel=1e-3)
+    assert parts["io"] == pytest.approx(1.8e-12, rel=1e-3)
+    # an ammeter read with the wrong sign no longer adds up to the total
+    waves["i(vio)"] = np.full_like(time, -0.1e-3)
+    with pytest.raises(post.MeasureError):
+        post.energy_parts(waves, windows, VDD, total)
+    del waves["i(vtiming)"]
+    with pytest.raises(post.MeasureError):
+        post.energy_parts(waves, windows, VDD, total)
 
 
 def test_calibration_cycles_counts_rising_edges_to_ready(time):
@@ -118,10 +178,16 @@ def test_calibration_cycles_counts_rising_edges_to_ready(time):
 
 def test_main_adds_missing_compares_to_errors(tmp_path, time, capsys):
     waves = two_reads(time)
-    waves["v(se)"] = edge(time, 10.1 * NS) - edge(time, 15 * NS) + edge(time, 30.1 * NS) - edge(time, 35 * NS)
+    waves["v(se)"] = pulses(time, (10.1 * NS, 30.1 * NS))
+    waves["v(iso)"] = np.full_like(time, VDD) - pulses(time, (10 * NS, 30 * NS)) + pulses(time, (10.05 * NS, 30.05 * NS))
+    waves["v(latch)"] = np.full_like(time, VDD)
+    waves["v(latch_b)"] = np.full_like(time, VDD - 0.09)
     waves["v(bl)"] = np.full_like(time, VDD)
     waves["v(blb)"] = np.full_like(time, VDD - 0.1)
     waves["i(vcore)"] = np.full_like(time, -1e-4)
+    waves["i(vcol)"] = np.full_like(time, 0.5e-4)
+    waves["i(vtiming)"] = np.full_like(time, 0.3e-4)
+    waves["i(vio)"] = np.full_like(time, 0.2e-4)
     waves["v(rst_n)"] = edge(time, 8 * NS)
     waves["v(ready)"] = edge(time, 9 * NS)
     waves["v(cal_fail)"] = np.zeros_like(time)
@@ -139,12 +205,20 @@ def test_main_adds_missing_compares_to_errors(tmp_path, time, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert printed["read_errors"] == "15"
     assert float(printed["access_ns"]) == pytest.approx(2.5, abs=0.01)
-    assert float(printed["split_mv"]) == pytest.approx(100, abs=1)
+    assert float(printed["split_mv"]) == pytest.approx(90, abs=1)
+    assert float(printed["bl_split_mv"]) == pytest.approx(100, abs=1)
+    assert float(printed["latch_follow_pct"]) == pytest.approx(90, abs=1)
+    assert float(printed["read_energy_col_pj"]) == pytest.approx(0.9, rel=1e-2)
 
 
 def test_garbled_and_missing_inputs_fail(tmp_path, time):
     with pytest.raises(post.MeasureError):
         post.vector({"time": time}, "v(se)")
+    waves = two_reads(time)
+    waves["v(se)"] = np.zeros_like(time)
+    waves["v(latch)"] = waves["v(latch_b)"] = np.full_like(time, VDD)
+    with pytest.raises(post.MeasureError):
+        post.sense_splits(waves, post.read_windows(waves, LEVEL), VDD)
     broken = tmp_path / "broken.raw"
     broken.write_bytes(b"Title: x\nNo. Points: 10\nVariables:\n\t0\ttime\ttime\nBinary:\n" + b"\0" * 24)
     with pytest.raises(post.MeasureError):

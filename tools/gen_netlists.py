@@ -17,6 +17,10 @@ ADDRESS_WIRE_FF = 6     # latch to predecoder, about 30 um
 DATA_WIRE_FF = 12       # latch to write driver, up to 60 um
 CONTROL_WIRE_FF = 4     # cs_q, we_q to phase_gen
 SENSE_WIRE_FF = 2       # q/qb to the output latch inside the column pitch
+RD_WIRE_FF = 6          # rd from phase_gen to se_delay, about 30 um
+
+# core supplies, kept apart for measurement and joined at the macro's vdd
+SUPPLIES = ("vdd_col", "vdd_timing", "vdd_io")
 
 
 def names(prefix, count):
@@ -37,26 +41,28 @@ def array():
 
 
 def core():
-    ports = (f"clk cs we {names('a', 4)} {names('d', BITS)} {names('c', 4)} {names('dout', BITS)} vdd vss")
+    ports = (f"clk cs we {names('a', 4)} {names('d', BITS)} {names('c', 4)} {names('dout', BITS)} "
+             f"{' '.join(SUPPLIES)} vss")
     lines = [BANNER, f".subckt core {ports}", "", "* clock buffer",
-             "xclock clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4", "",
+             "xclock clk vss vss vdd_io vdd_io clk_i sky130_fd_sc_hd__clkbuf_4", "",
              "* input latches, open while the clock is low"]
     inputs = ["cs", "we"] + [f"a{index}" for index in range(4)] + [f"d{index}" for index in range(BITS)]
     for net in inputs:
-        lines.append(f"xlatch_{net} {net} clk_i vss vss vdd vdd {net}_q sky130_fd_sc_hd__dlxtn_1")
-    lines += ["", "* timing", "xphase clk_i cs_q we_q se pre_b wl_en wen start iso vdd vss phase_gen",
-              "xsedelay start c0 c1 c2 c3 se vdd vss se_delay", "",
+        lines.append(f"xlatch_{net} {net} clk_i vss vss vdd_io vdd_io {net}_q sky130_fd_sc_hd__dlxtn_1")
+    lines += ["", "* timing", "xphase clk_i cs_q we_q sensed pre_b wl_en rd wen vdd_timing vss phase_gen",
+              "xsedelay wl_en rd c0 c1 c2 c3 iso se sensed vdd_timing vss se_delay", "",
               "* decode and array",
-              f"xdecoder a0_q a1_q a2_q a3_q wl_en {names('wl', WORDS)} vdd vss row_decoder",
+              f"xdecoder a0_q a1_q a2_q a3_q wl_en {names('wl', WORDS)} vdd_timing vss row_decoder",
               f"xarray {names('wl', WORDS)} pre_b se iso wen "
               + " ".join(f"d{bit}_q" for bit in range(BITS))
-              + f" {names('q', BITS)} {names('qb', BITS)} vdd vss array", "",
+              + f" {names('q', BITS)} {names('qb', BITS)} vdd_col vss array", "",
               "* output latches"]
-    lines += [f"xdout{bit} q{bit} qb{bit} dout{bit} vdd vss dout_latch" for bit in range(BITS)]
+    lines += [f"xdout{bit} q{bit} qb{bit} dout{bit} vdd_io vss dout_latch" for bit in range(BITS)]
     lines += ["", "* wire estimates", f"cclk_i clk_i vss {CLOCK_WIRE_FF}f",
               f"ccs_q cs_q vss {CONTROL_WIRE_FF}f", f"cwe_q we_q vss {CONTROL_WIRE_FF}f"]
     lines += [f"ca{index}_q a{index}_q vss {ADDRESS_WIRE_FF}f" for index in range(4)]
     lines += [f"cd{bit}_q d{bit}_q vss {DATA_WIRE_FF}f" for bit in range(BITS)]
+    lines += [f"crd rd vss {RD_WIRE_FF}f"]
     lines += [f"cq{bit} q{bit} vss {SENSE_WIRE_FF}f\ncqb{bit} qb{bit} vss {SENSE_WIRE_FF}f" for bit in range(BITS)]
     lines += [".ends core", ""]
     return "\n".join(lines)
@@ -78,6 +84,9 @@ def harness():
                    + [f"compared{index}" for index in reversed(range(10))])
     lines = [BANNER, "", "* supplies: the macro, the controller's output cells, the bench's own cells",
              "vcore vdd_core 0 {vdd}", "vctl vdd_ctl 0 {vdd}", "vbench vdd_bench 0 {vdd}", "",
+             "* the macro's three supply nets, each through its own ammeter"]
+    lines += [f"v{net[4:]} vdd_core {net} 0" for net in SUPPLIES]
+    lines += ["",
              "* 100 MHz clock with 100 ps edges, through a 50 ohm source and a kit clock buffer",
              "vclock clock_source 0 pulse(0 {vdd} 5n 100p 100p 4.9n 10n)",
              "rclock clock_source clock_drive 50",
@@ -97,7 +106,7 @@ def harness():
     lines += [f"xdrive_{n} {n}_ctl 0 0 vdd_ctl vdd_ctl {n} sky130_fd_sc_hd__buf_2" for n in core_msb]
     lines += ["", "* the macro",
               f"xcore clk cs we {names('a', 4)} {names('d', BITS)} {names('c', 4)} {names('dout', BITS)} "
-              "vdd_core 0 core", "", "* dout loads: 5 fF of wire and a kit buffer as the next stage"]
+              f"{' '.join(SUPPLIES)} 0 core", "", "* dout loads: 5 fF of wire and a kit buffer as the next stage"]
     for bit in range(BITS):
         lines.append(f"cdout{bit} dout{bit} 0 5f")
         lines.append(f"xnext{bit} dout{bit} 0 0 vdd_bench vdd_bench next{bit} sky130_fd_sc_hd__buf_1")
