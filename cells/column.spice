@@ -22,8 +22,4 @@ xcell0 bl blb wl0 vdd vss bitcell
 xprecharge bl blb pre_b vdd precharge
 xsense bl blb se iso pre_b q qb vdd vss sense_amp
 xwrite bl blb d wen vdd vss write_driver
-
-* bitline wire estimate, 60 um of metal 1 at 0.2 fF/um (16 cells of 2.7 um and the periphery)
-cwire_bl bl vss 12f
-cwire_blb blb vss 12f
 .ends column
