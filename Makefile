@@ -13,11 +13,11 @@ corner_of = $(or $(filter $(1),tt ss_cold ff_hot sf_cold fs_hot),$(patsubst tt,t
 SIM_CORNER = $(call corner_of,$(CORNER))
 SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
 
-.PHONY: all build sim cal model layout tables netlists generated test unit signoff clean
+.PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean
 
 all: build
 
-build: build/tb/macro.vvp build/tb/walk.vvp
+build: build/tb/macro.vvp build/tb/walk.vvp build/layout/column.gds
 
 build/tb/macro.vvp: $(RTL) $(BENCH_RTL)
 	@mkdir -p $(@D)
@@ -43,9 +43,15 @@ model:
 	@echo "make model: the error model is not built yet (signoff/pending lists it)" >&2
 	@exit 1
 
-layout:
-	@echo "make layout: the column layout is not drawn yet (signoff/pending lists it)" >&2
-	@exit 1
+layout: build/layout/column.gds
+	signoff run signoff/column.toml --only drc,lvs,pex -j 2
+
+# the picture needs KLayout's Python module, which $(PYTHON_EXE) has
+layout-png: build/layout/column.gds
+	$${PYTHON_EXE:?the picture needs PYTHON_EXE with the klayout module} layout/render.py build/layout/column.gds doc/column_layout.png
+
+build/layout/column.gds: layout/column.py cells/bitcell.spice cells/precharge.spice cells/sense_amp.spice cells/write_driver.spice
+	$(PYTHON) layout/column.py --out $@
 
 generated:
 	$(PYTHON) tools/gen_netlists.py --check

@@ -31,47 +31,38 @@ WORDS = 16
 
 # rules in um, from the kit's Magic tech file and KLayout deck
 GRID = 0.005
-POLY_W = 0.15
 POLY_SPACE = 0.21
 POLY_ENDCAP = 0.13
 POLY_DIFF_SPACE = 0.075
 DIFF_EXTENSION = 0.25
 DIFF_SPACE = 0.27
-FET_TAP_SPACE = 0.27
 LICON_SIZE = 0.17
 LICON_SPACE = 0.17
 LICON_GATE = 0.055
 DIFF_LICON = 0.04
-DIFF_LICON_END = 0.06
 TAP_LICON_END = 0.12
 POLY_LICON = 0.05
 POLY_LICON_END = 0.08
 PC_DIFF_SPACE = 0.19
 PC_PDIFF_SPACE = 0.235
 NPC_LICON = 0.1
-LI_W = 0.17
 LI_SPACE = 0.17
 LI_LICON_END = 0.08
 MCON_SIZE = 0.17
-MCON_SPACE = 0.19
 M1_MCON = 0.03
 M1_MCON_END = 0.06
-M1_W = 0.14
 M1_SPACE = 0.14
 VIA_SIZE = 0.15
-VIA_SPACE = 0.17
 M1_VIA = 0.055
 M1_VIA_END = 0.085
 M2_VIA = 0.055
 M2_VIA_END = 0.085
-M2_W = 0.14
 M2_SPACE = 0.14
 VIA2_SIZE = 0.2
 M2_VIA2 = 0.04
 M2_VIA2_END = 0.085
 M3_VIA2 = 0.065
 M3_VIA2_END = 0.085
-M3_W = 0.3
 M3_SPACE = 0.3
 NWELL_PDIFF = 0.18
 NWELL_NDIFF_SPACE = 0.34
@@ -79,7 +70,6 @@ PTAP_NWELL_SPACE = 0.13
 NPC_TAP_LICON = 0.09
 IMPLANT = 0.125
 IMPLANT_W = 0.38
-IMPLANT_SPACE = 0.38
 
 # derived sizes used throughout
 TAP_HALF = LICON_SIZE / 2 + DIFF_LICON + GRID
@@ -120,7 +110,7 @@ class Drawing:
         if x1 > x0 and y1 > y0:
             self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
-    def label(self, layer, text, x, y, pin=True):
+    def label(self, layer, text, x, y):
         number, kind = LABEL[layer]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=number, texttype=kind))
 
@@ -417,6 +407,8 @@ def bitcell():
 
     # vertical supply straps on met3 join the rails of every row
     tracks = [(i + 0.5) * width / TRACKS for i in range(TRACKS)]
+    if width / TRACKS - 2 * STRAP_HALF < M3_SPACE:
+        raise ValueError(f"{TRACKS} met3 tracks do not fit a {width:.3f} um column")
     draw.strap(tracks[0], 0, height, [0, tap_y])
     draw.strap(tracks[-1], 0, height, [height])
 
