@@ -613,14 +613,15 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
         height = max(gate[1] for gate in gates)
         return Row(draw, snap(middle - span / 2), snap(top - height), nets, gates, None)
 
-    def mirrored(nets, gates, top, x0=DIFF_SPACE / 2, stretch=None):
-        span = Row(Drawing("scratch"), 0, 0, nets, gates, None, stretch).x1
+    def mirrored(nets, gates, right_sizes, top, x0=DIFF_SPACE / 2, stretch=None):
+        """a row on the left and its mirror on the right, whose devices take their own sizes"""
         height = max(gate[1] for gate in gates)
         left = Row(draw, x0, snap(top - height), nets, gates, None, stretch)
-        flipped = [(net, w, l) for net, w, l in reversed(gates)]
+        flipped = [({"latch": "latch_b", "mid": "mid_b"}.get(net, net),) + size
+                   for (net, _w, _l), size in zip(reversed(gates), reversed(right_sizes))]
         names = [{"bl": "blb", "latch": "latch_b", "q": "qb", "mid": "mid_b"}.get(net, net) for net in reversed(nets)]
-        flipped = [({"latch": "latch_b", "mid": "mid_b"}.get(net, net), w, l) for net, w, l in flipped]
         flipped_stretch = {len(nets) - 1 - i: extra for i, extra in (stretch or {}).items()}
+        span = Row(Drawing("scratch"), 0, 0, names, flipped, None, flipped_stretch).x1
         right = Row(draw, width - x0 - span, snap(top - height), names, flipped, None, flipped_stretch)
         return left, right
 
@@ -654,7 +655,8 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
     # isolation pair, one device each side, bitline at the outer end
     iso_w, iso_l = sense["xisol"]
     # the bitline end is stretched so that its li and the latch node's clear each other
-    iso_left, iso_right = mirrored(["bl", "latch"], [("iso", iso_w, iso_l)], snap(above.y0 - DIFF_SPACE), stretch={0: 0.04})
+    iso_left, iso_right = mirrored(["bl", "latch"], [("iso", iso_w, iso_l)], [sense["xisor"]],
+                                   snap(above.y0 - DIFF_SPACE), stretch={0: 0.04})
     for row, index, line_x in ((iso_left, 0, bl_x), (iso_right, 1, blb_x)):
         node = row.node(index)
         to_line(node, line_x, node[2] - LI_LICON_END - LICON_SIZE / 2)
@@ -677,7 +679,7 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
     # latch precharge, met1 stubs to its latch nodes, pre_b bar below it
     pre_w, pre_l = sense["xprel"]
     eq_w, eq_l = sense["xeq"]
-    pre = centred(["vdd", "latch", "latch_b", "vdd"], [("pre_b", pre_w, pre_l), ("pre_b", eq_w, eq_l), ("pre_b", pre_w, pre_l)],
+    pre = centred(["vdd", "latch", "latch_b", "vdd"], [("pre_b", pre_w, pre_l), ("pre_b", eq_w, eq_l), ("pre_b",) + sense["xprer"]],
                   snap(iso_y - clear))
     for index, line_x in ((1, latch_x), (2, latch_b_x)):
         x, low, high = pre.node(index)
@@ -791,9 +793,11 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
     first_p = sense["xbufl2p"]
     second_p = sense["xbufl1p"]
     n_top = snap(ground_y - LICON_SIZE / 2 - LI_SPACE - LICON_SIZE - LI_LICON_END - own_n)
-    n_left, n_right = mirrored(["q", "vss", "mid"], [("mid",) + first_n, ("latch",) + second_n], n_top)
+    n_left, n_right = mirrored(["q", "vss", "mid"], [("mid",) + first_n, ("latch",) + second_n],
+                               [sense["xbufr2n"], sense["xbufr1n"]], n_top)
     gap = max(NWELL_NDIFF_SPACE + NWELL_PDIFF, PC_DIFF_SPACE + LICON_SIZE + PC_PDIFF_SPACE)
-    p_left, p_right = mirrored(["q", "vdd", "mid"], [("mid",) + first_p, ("latch",) + second_p], snap(n_left.y0 - gap))
+    p_left, p_right = mirrored(["q", "vdd", "mid"], [("mid",) + first_p, ("latch",) + second_p],
+                               [sense["xbufr2p"], sense["xbufr1p"]], snap(n_left.y0 - gap))
     contact_y = snap(n_left.y0 - PC_DIFF_SPACE - LICON_SIZE / 2)
     latch_y = snap(n_top + own_n)
     for n_row, p_row, out, inner, line_x in ((n_left, p_left, 0, 2, latch_x), (n_right, p_right, 2, 0, latch_b_x)):
