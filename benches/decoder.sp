@@ -9,90 +9,95 @@ va0 a0_src 0 pwl(0 0 11n 0 11.1n {vdd} 31n {vdd} 31.1n 0 51n 0 51.1n {vdd} 71n {
 va1 a1_src 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd} 51n {vdd} 51.1n 0 61n 0 61.1n {vdd} 71n {vdd} 71.1n 0 91n 0 91.1n {vdd} 101n {vdd} 101.1n 0 111n 0 111.1n {vdd} 131n {vdd} 131.1n 0 141n 0 141.1n {vdd} 151n {vdd} 151.1n 0)
 va2 a2_src 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0 51n 0 51.1n {vdd} 61n {vdd} 61.1n 0 71n 0 71.1n {vdd} 91n {vdd} 91.1n 0 101n 0 101.1n {vdd} 111n {vdd} 111.1n 0 121n 0 121.1n {vdd} 131n {vdd} 131.1n 0 141n 0 141.1n {vdd} 151n {vdd} 151.1n 0)
 va3 a3_src 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0 31n 0 31.1n {vdd} 41n {vdd} 41.1n 0 51n 0 51.1n {vdd} 61n {vdd} 61.1n 0 71n 0 71.1n {vdd} 81n {vdd} 81.1n 0 91n 0 91.1n {vdd} 101n {vdd} 101.1n 0 111n 0 111.1n {vdd} 121n {vdd} 121.1n 0 131n 0 131.1n {vdd} 141n {vdd} 141.1n 0 151n 0 151.1n {vdd})
-xclk clk_src vss vss vdd vdd clk_i sky130_fd_sc_hd__buf_4
+xclk_drive clk_src vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+xclk clk vss vss vdd vdd clk_i sky130_fd_sc_hd__clkbuf_4
+xa0_drive a0_src vss vss vdd vdd a0_in sky130_fd_sc_hd__buf_2
+xa1_drive a1_src vss vss vdd vdd a1_in sky130_fd_sc_hd__buf_2
+xa2_drive a2_src vss vss vdd vdd a2_in sky130_fd_sc_hd__buf_2
+xa3_drive a3_src vss vss vdd vdd a3_in sky130_fd_sc_hd__buf_2
 
 * input latches, open while the clock is low
-xa0 a0_src clk_i vss vss vdd vdd a0 sky130_fd_sc_hd__dlxtn_1
-xa1 a1_src clk_i vss vss vdd vdd a1 sky130_fd_sc_hd__dlxtn_1
-xa2 a2_src clk_i vss vss vdd vdd a2 sky130_fd_sc_hd__dlxtn_1
-xa3 a3_src clk_i vss vss vdd vdd a3 sky130_fd_sc_hd__dlxtn_1
+xa0 a0_in clk_i vss vss vdd vdd a0 sky130_fd_sc_hd__dlxtn_1
+xa1 a1_in clk_i vss vss vdd vdd a1 sky130_fd_sc_hd__dlxtn_1
+xa2 a2_in clk_i vss vss vdd vdd a2 sky130_fd_sc_hd__dlxtn_1
+xa3 a3_in clk_i vss vss vdd vdd a3 sky130_fd_sc_hd__dlxtn_1
 
-xphase clk_i vdd vss 0 pre_b wl_en wen start iso vdd vss phase_gen
+* reads at code 15, so each word line stays up longest
+xphase clk_i vdd vss sensed pre_b wl_en rd wen vdd vss phase_gen
+xdelay wl_en rd vdd vdd vdd vdd iso se sensed vdd vss se_delay
 xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 
 * word-line loads: 16 columns, half the pass gates see a low cell node
-xon0 vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff0 vdd wl0 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon0 vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff0 vdd wl0 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl0 wl0 vss 8f
-xon1 vss wl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff1 vdd wl1 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon1 vss wl1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff1 vdd wl1 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl1 wl1 vss 8f
-xon2 vss wl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff2 vdd wl2 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon2 vss wl2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff2 vdd wl2 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl2 wl2 vss 8f
-xon3 vss wl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff3 vdd wl3 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon3 vss wl3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff3 vdd wl3 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl3 wl3 vss 8f
-xon4 vss wl4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff4 vdd wl4 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon4 vss wl4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff4 vdd wl4 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl4 wl4 vss 8f
-xon5 vss wl5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff5 vdd wl5 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon5 vss wl5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff5 vdd wl5 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl5 wl5 vss 8f
-xon6 vss wl6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff6 vdd wl6 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon6 vss wl6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff6 vdd wl6 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl6 wl6 vss 8f
-xon7 vss wl7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff7 vdd wl7 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon7 vss wl7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff7 vdd wl7 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl7 wl7 vss 8f
-xon8 vss wl8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff8 vdd wl8 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon8 vss wl8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff8 vdd wl8 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl8 wl8 vss 8f
-xon9 vss wl9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff9 vdd wl9 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon9 vss wl9 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff9 vdd wl9 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl9 wl9 vss 8f
-xon10 vss wl10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff10 vdd wl10 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon10 vss wl10 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff10 vdd wl10 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl10 wl10 vss 8f
-xon11 vss wl11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff11 vdd wl11 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon11 vss wl11 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff11 vdd wl11 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl11 wl11 vss 8f
-xon12 vss wl12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff12 vdd wl12 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon12 vss wl12 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff12 vdd wl12 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl12 wl12 vss 8f
-xon13 vss wl13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff13 vdd wl13 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon13 vss wl13 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff13 vdd wl13 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl13 wl13 vss 8f
-xon14 vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff14 vdd wl14 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon14 vss wl14 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff14 vdd wl14 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl14 wl14 vss 8f
-xon15 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xoff15 vdd wl15 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
+xon15 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
+xoff15 vdd wl15 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42 m=16
 cwl15 wl15 vss 8f
 
-* phase_gen loads: gates of 16 columns
+* gates of 16 columns on the phase_gen and se_delay lines, and the wires
 xpre_load vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=104
 xwen_load vss wen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64
-xiso_load vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32
-xstart_load start 0 0 0 0 se vdd vss se_delay
-* se: the local enable inverter of each sense amplifier
-xse_load_n vss se vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=16
-xse_load_p vdd se vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 m=16
-* wire estimates, 60 um across the array and 40 um along the decoder
+xiso_load vdd iso vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=32
+xse_load vss se vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16
 cpre_b pre_b vss 12f
 cwen wen vss 12f
 ciso iso vss 12f
 cse se vss 12f
 cwl_en wl_en vss 8f
+crd rd vss 4f
+csensed sensed vss 4f
+cclk_i clk_i vss 30f
 
 .csparam vdd={vdd}
-.option klu
-.tran 10p 162n
 
 .control
 set num_threads=1
+option trtol=1
 save wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-run
+tran 10p 162n 0 200p
 let half = vdd / 2
 let low = 0.1 * vdd
 let high = 0.9 * vdd

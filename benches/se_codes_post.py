@@ -1,23 +1,33 @@
 #!/usr/bin/env python3
-"""Bitline split and read result per sense-enable delay code.
+"""Latch split, read result and timing per sense-enable delay code.
 
-Reads the se_read lines that benches/se_codes.sp writes to its log:
+Reads the se_read lines that benches/se_codes.sp writes to its log, one per read of
+word 15 of the far column:
 
-    se_read STORED CODE FIRE_NS BL BLB Q QB
-    se_read STORED CODE none            (se never rose in that access)
+    se_read STORED CODE LATCH LATCH_B BL BLB DOUT_FIRST DOUT_LAST ISO_EDGE_PS ISO_AT_SE
+            LEAD_PS WL_AFTER_ISO_PS DELAY_FJ PHASE_FJ DECODER_FJ
+    se_read STORED CODE none REASON...
 
-STORED is the value held in word 15 of the far column, FIRE_NS the delay from
-the buffered clock to se, both through vdd/2, BL and BLB are the bitlines at
-that rise of se and Q, QB the sense amplifier's outputs late in the access. The split is counted in the direction that reads
-STORED correctly, so a split of the wrong sign is negative.
+LATCH and LATCH_B are the sense amplifier's latch nodes where its se input rises through
+10 % of vdd, BL and BLB the bitlines where its iso input starts to rise (10 %), DOUT_FIRST
+and DOUT_LAST the data output after the read of word 0 and after the read of word 15.
+ISO_EDGE_PS is the 10-90 % rise of iso at the far column, ISO_AT_SE the level of iso
+there, as a fraction of vdd, where se rises through 10 %. LEAD_PS is the far word line's
+50 % rise less the replica row's, WL_AFTER_ISO_PS the far word line's 50 % fall less iso's
+90 % rise. The last three fields are the charge drawn from the supplies of se_delay,
+phase_gen and row_decoder over the read cycle of word 0, times vdd, in fJ.
 """
 
 import argparse
+import math
 import os
 import sys
 
 CODES = range(16)
 STORED = (0, 1)
+FIELDS = ("latch", "latch_b", "bl", "blb", "dout_first", "dout_last", "iso_edge_ps",
+          "iso_at_se", "lead_ps", "wl_after_iso_ps", "delay_fj", "phase_fj", "decoder_fj")
+GUARD = 2
 
 
 class LogError(Exception):
@@ -39,67 +49,90 @@ def parse(lines):
             raise LogError(f"line {number}: stored {stored} or code {code} out of range")
         if (stored, code) in reads:
             raise LogError(f"line {number}: stored {stored} code {code} read twice")
-        if fields[3:] == ["none"]:
+        if len(fields) > 3 and fields[3] == "none":
             reads[(stored, code)] = None
             continue
-        if len(fields) != 8:
-            raise LogError(f"line {number}: expected 8 fields: {line.strip()}")
+        if len(fields) != 3 + len(FIELDS):
+            raise LogError(f"line {number}: expected {3 + len(FIELDS)} fields: {line.strip()}")
         try:
-            fire_ns, bl, blb, q, qb = (float(field) for field in fields[3:])
+            values = [float(field) for field in fields[3:]]
         except ValueError:
             raise LogError(f"line {number}: bad number: {line.strip()}")
-        reads[(stored, code)] = {"fire_ns": fire_ns, "bl": bl, "blb": blb, "q": q, "qb": qb}
-    missing = [key for key in ((s, c) for s in STORED for c in CODES) if key not in reads]
+        if not all(math.isfinite(value) for value in values):
+            raise LogError(f"line {number}: value not finite: {line.strip()}")
+        reads[(stored, code)] = dict(zip(FIELDS, values))
+    missing = [(s, c) for s in STORED for c in CODES if (s, c) not in reads]
     if missing:
         raise LogError(f"{len(missing)} reads missing, first stored {missing[0][0]} code {missing[0][1]}")
     return reads
 
 
-def split_mv(stored, read):
-    # reading a 1 pulls blb down, reading a 0 pulls bl down
-    difference = read["bl"] - read["blb"] if stored else read["blb"] - read["bl"]
+def signed(stored, high, low):
+    # a stored 1 keeps bl and the latch node on its side high
+    difference = high - low if stored else low - high
     return 1000 * difference
 
 
 def read_correct(stored, read, vdd):
-    high = read["q"] > vdd / 2
-    low = read["qb"] < vdd / 2
-    if stored:
-        return high and low
-    return not high and not low
+    first = read["dout_first"] > vdd / 2
+    last = read["dout_last"] > vdd / 2
+    return first == (not stored) and last == bool(stored)
 
 
 def figures(reads, vdd):
     results = {}
     worst = {}
+    passed = {}
     for code in CODES:
-        passed = 1
         splits = []
+        bitline = []
+        passed[code] = True
         for stored in STORED:
             read = reads[(stored, code)]
             if read is None:
-                passed = 0
+                passed[code] = False
                 continue
-            splits.append(split_mv(stored, read))
+            splits.append(signed(stored, read["latch"], read["latch_b"]))
+            bitline.append(signed(stored, read["bl"], read["blb"]))
             if not read_correct(stored, read, vdd):
-                passed = 0
+                passed[code] = False
         if len(splits) == len(STORED):
             worst[code] = min(splits)
             results[f"split_c{code}_mv"] = worst[code]
-        results[f"read_c{code}"] = passed
+            results[f"bl_split_c{code}_mv"] = min(bitline)
+    if 0 in worst:
+        results["code0_split_mv"] = worst[0]
 
     first = None
     for code in reversed(CODES):
-        if not results[f"read_c{code}"]:
+        if not passed[code]:
             break
         first = code
     if first is not None:
         results["first_pass_code"] = first
 
-    steps = [worst[code] - worst[code - 1] for code in CODES if code in worst and code - 1 in worst]
-    if len(steps) == len(CODES) - 1:
-        results["code_step_min_mv"] = min(steps)
-        results["code_step_max_mv"] = max(steps)
+    onset = next((code for code in CODES if code in worst and worst[code] >= 60), None)
+    if onset is not None and onset < max(CODES):
+        span = range(onset + 1, max(CODES) + 1)
+        if all(code in worst for code in span):
+            steps = [worst[code] - worst[code - 1] for code in span]
+            results["step_min_mv"] = min(steps)
+            results["step_max_mv"] = max(steps)
+
+    timed = [read for read in reads.values() if read is not None]
+    if len(timed) == len(reads):
+        results["iso_edge_ps"] = max(read["iso_edge_ps"] for read in timed)
+        results["iso_at_se_pct"] = 100 * min(read["iso_at_se"] for read in timed)
+        results["replica_lead_ps"] = min(read["lead_ps"] for read in timed)
+        results["wl_after_iso_ps"] = min(read["wl_after_iso_ps"] for read in timed)
+
+    if first is not None:
+        chosen = min(first + GUARD, max(CODES))
+        results["chosen_code"] = chosen
+        cycle = [reads[(stored, chosen)] for stored in STORED]
+        for name, key in (("energy_se_delay_pj", "delay_fj"), ("energy_phase_gen_pj", "phase_fj"),
+                          ("energy_row_decoder_pj", "decoder_fj")):
+            results[name] = sum(read[key] for read in cycle) / len(cycle) / 1000
     return results
 
 
@@ -134,16 +167,18 @@ def main(argv=None):
         return 1
 
     results = figures(reads, vdd)
-    for code in CODES:
-        if reads[(0, code)] is None or reads[(1, code)] is None:
-            print(f"se_codes_post: se never rose at code {code}", file=sys.stderr)
+    for (stored, code), read in sorted(reads.items()):
+        if read is None:
+            print(f"se_codes_post: no measurement at stored {stored} code {code}", file=sys.stderr)
     if "first_pass_code" not in results:
-        print("se_codes_post: code 15 does not read both values", file=sys.stderr)
+        print("se_codes_post: code 15 does not read both values back", file=sys.stderr)
+    if "step_min_mv" not in results:
+        print("se_codes_post: no code step, no split of 60 mV before code 15", file=sys.stderr)
     for name, value in results.items():
         if isinstance(value, int):
             print(f"{name} = {value}")
         else:
-            print(f"{name} = {value:.1f}")
+            print(f"{name} = {value:.3f}" if name.endswith("_pj") else f"{name} = {value:.1f}")
     return 0
 
 

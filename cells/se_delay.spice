@@ -1,75 +1,89 @@
 * se_delay
-.subckt se_delay_stack top vdd vss
-* same devices as the bitcell read path, gates on
-xpg top vdd mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42
-xpd mid vdd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
-.ends se_delay_stack
-
-.subckt se_delay_step x c c_b vdd vss
-* switches: their junctions load x at every code
-xtn x c k vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-xtp x c_b k vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98
-* gate capacitor, about 40 fF
-xcap vss k vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.58 ps=16.58
-.ends se_delay_step
-
 .subckt se_delay_inv a y vdd vss wn=0.42 wp=0.84
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends se_delay_inv
 
-.subckt se_delay start c0 c1 c2 c3 se vdd vss
+.subckt se_delay_stack top wl foot vdd vss
+* the bitcell read path, pull-down gate held at vdd
+xpass top wl mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42
+xpull mid vdd foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+.ends se_delay_stack
 
-* timing node reset while start is low
-xreset x start vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.subckt se_delay_bit x c c_b vdd vss units=1
+* switch on while the bit is set, both halves so the capacitor follows x to the trip point
+xswp x c_b k vdd sky130_fd_pr__pfet_01v8 w={0.69*units} l=0.15 ad={0.2*units} as={0.2*units} pd={1.38*units+0.58} ps={1.38*units+0.58}
+xswn x c k vss sky130_fd_pr__nfet_01v8 w={0.58*units} l=0.15 ad={0.17*units} as={0.17*units} pd={1.16*units+0.58} ps={1.16*units+0.58}
+* gate capacitor, about 4.7 fF a unit: one code step of about 45 mV
+xcap vss k vss vss sky130_fd_pr__nfet_01v8 w={1.15*units} l=0.5 ad={0.33*units} as={0.33*units} pd={2.3*units+0.58} ps={2.3*units+0.58}
+.ends se_delay_bit
 
-* release, then replica read stacks
-xrelease x start tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xstack1 tail vdd vss se_delay_stack
-xstack2 tail vdd vss se_delay_stack
-xstack3 tail vdd vss se_delay_stack
-xstack4 tail vdd vss se_delay_stack
-xstack5 tail vdd vss se_delay_stack
-xstack6 tail vdd vss se_delay_stack
-xstack7 tail vdd vss se_delay_stack
-xstack8 tail vdd vss se_delay_stack
-xstack9 tail vdd vss se_delay_stack
-xstack10 tail vdd vss se_delay_stack
-xstack11 tail vdd vss se_delay_stack
-xstack12 tail vdd vss se_delay_stack
+.subckt se_delay wl_en rd c0 c1 c2 c3 iso se sensed vdd vss
 
-* code complements
+* replica row: the final nand of row_decoder
+xrep_pen rep_n wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_pp rep_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_pq rep_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_nen rep_n wl_en rep_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrep_np rep_s1 vdd rep_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrep_nq rep_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* driver an eighth of the row's, so rep_n falls well ahead of a row's n1
+xrep_pwl rwl rep_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_nwl rwl rep_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* load: the stacks' pass gates and one more, a sixth of a row for an eighth of its driver
+xrep_load vss rwl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.061 pd=1.13 ps=1.13
+
+* starved node: reset while rd is low, discharged by four cell read stacks on rwl
+* reset: x is up before s1 is reset, or s1 and s2 fight through the precharge
+xreset x rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xstack1 x rwl foot vdd vss se_delay_stack
+xstack2 x rwl foot vdd vss se_delay_stack
+xstack3 x rwl foot vdd vss se_delay_stack
+xstack4 x rwl foot vdd vss se_delay_stack
+* foot: no stack current in writes and idle cycles, when the replica row still rises
+xfoot foot rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* keeper from s1: sharpens the trip and holds x low until rd falls
+xkeep x s1 foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* binary code load on x, inverted codes for the switches
 xc0_b c0 c0_b vdd vss se_delay_inv
 xc1_b c1 c1_b vdd vss se_delay_inv
 xc2_b c2 c2_b vdd vss se_delay_inv
 xc3_b c3 c3_b vdd vss se_delay_inv
+xbit0 x c0 c0_b vdd vss se_delay_bit units=1
+xbit1 x c1 c1_b vdd vss se_delay_bit units=2
+xbit2 x c2 c2_b vdd vss se_delay_bit units=4
+xbit3 x c3 c3_b vdd vss se_delay_bit units=8
 
-* binary-weighted load
-xw0 x c0 c0_b vdd vss se_delay_step
-xw1a x c1 c1_b vdd vss se_delay_step
-xw1b x c1 c1_b vdd vss se_delay_step
-xw2a x c2 c2_b vdd vss se_delay_step
-xw2b x c2 c2_b vdd vss se_delay_step
-xw2c x c2 c2_b vdd vss se_delay_step
-xw2d x c2 c2_b vdd vss se_delay_step
-xw3a x c3 c3_b vdd vss se_delay_step
-xw3b x c3 c3_b vdd vss se_delay_step
-xw3c x c3 c3_b vdd vss se_delay_step
-xw3d x c3 c3_b vdd vss se_delay_step
-xw3e x c3 c3_b vdd vss se_delay_step
-xw3f x c3 c3_b vdd vss se_delay_step
-xw3g x c3 c3_b vdd vss se_delay_step
-xw3h x c3 c3_b vdd vss se_delay_step
+* sense chain, domino: s1 is reset low and s2 high while rd is low
+xrd_b rd rd_b vdd vss se_delay_inv wn=1 wp=2
+* s1: a pmos alone, so x trips it with no fight from an nmos
+xs1_p s1 x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xs1_reset s1 rd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* weak holders keep the floating domino nodes through a long read at ff_hot
+xs1_hold s1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* s2: 60 um of iso driver gates
+xs2_n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xs2_reset s2 rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xs2_hold s2 iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sensed: to phase_gen, which drops wl_en
+xsensed s2 sensed vdd vss se_delay_inv wn=1 wp=2
 
-* se driver: the 16 local enable inverters of the sense amplifiers and about 60 um of line
-* x drives it directly to keep the code-0 path one gate long. start_b pulls se down as
-* soon as start falls, because x recovers only as fast as the reset recharges the code
-* capacitors.
-* start_b: strong pull-down so that the enable device is on before x trips
-xstart_b start start_b vdd vss se_delay_inv wn=12 wp=16
-xdrive_enable drive start_b vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
-xdrive_p se x drive vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* small: drive_off holds se low between reads, so this device only sets the trip
-xdrive_n se x vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdrive_off se start_b vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* iso driver: high while rd is low, falls as a read starts, rises at the sense moment
+* 48 um into 32 isolation gates and 60 um of line, folded so the drain is shared
+xiso_ps iso s2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=7.2 as=7.2 pd=48.58 ps=48.58
+xiso_pr iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stack: iso open before the word line rises at ff_hot
+xiso_nr iso rd iso_s vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.8 as=1.8 pd=12.29 ps=12.29
+xiso_ns iso_s s2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.8 as=1.8 pd=12.29 ps=12.29
+
+* se: fired when iso is near the supply at the far column, low while rd is low
+* a series nmos pair against a 4 um pmos puts the trip of det_n high
+xdet_pi det_n iso vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* rd side sized to drop se fast at the falling edge, before the se driver draws crowbar current
+xdet_pr det_n rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdet_ni det_n iso det_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=4.3
+xdet_nr det_s rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=4.3 ps=8.58
+* se driver: 16 footers of 4 um and 60 um of line
+xse det_n se vdd vss se_delay_inv wn=6 wp=20
 .ends se_delay

@@ -27,48 +27,73 @@ def run(case, *extra, env=None):
 def test_known_split_per_code():
     code, figures = run("se_codes_known.log", "--vdd", "1.8")
     assert code == 0
-    # stored 1 splits 40 mV a code, stored 0 10 mV more: the smaller one counts
-    assert figures["split_c0_mv"] == pytest.approx(0, abs=0.1)
-    assert figures["split_c3_mv"] == pytest.approx(120, abs=0.1)
-    assert figures["split_c15_mv"] == pytest.approx(600, abs=0.1)
-    assert figures["code_step_min_mv"] == pytest.approx(40, abs=0.1)
-    assert figures["code_step_max_mv"] == pytest.approx(40, abs=0.1)
+    # stored 1 holds the smaller split at every code, stored 0 is 10 mV above it
+    assert figures["code0_split_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["split_c3_mv"] == pytest.approx(45, abs=0.1)
+    assert figures["split_c15_mv"] == pytest.approx(540, abs=0.1)
+    assert figures["bl_split_c4_mv"] == pytest.approx(101, abs=0.1)
 
 
-def test_known_read_results():
+def test_known_steps_from_the_first_60_mv_code():
     code, figures = run("se_codes_known.log", "--vdd", "1.8")
     assert code == 0
-    # code 0 reads the stored 0 back as 1
-    assert figures["read_c0"] == 0
-    assert all(figures[f"read_c{k}"] == 1 for k in range(1, 16))
-    assert figures["first_pass_code"] == 1
+    # code 4 is the first at 60 mV, so the 35 mV step into code 5 counts and the
+    # 25 mV step into code 3 does not
+    assert figures["step_min_mv"] == pytest.approx(35, abs=0.1)
+    assert figures["step_max_mv"] == pytest.approx(45, abs=0.1)
+
+
+def test_known_reads_and_chosen_code():
+    code, figures = run("se_codes_known.log", "--vdd", "1.8")
+    assert code == 0
+    # stored 0 reads back wrong up to code 2
+    assert figures["first_pass_code"] == 3
+    assert figures["chosen_code"] == 5
+    # mean of the two stored values at code 5: 850 and 870 fJ
+    assert figures["energy_se_delay_pj"] == pytest.approx(0.860, abs=0.001)
+    assert figures["energy_phase_gen_pj"] == pytest.approx(0.305, abs=0.001)
+    assert figures["energy_row_decoder_pj"] == pytest.approx(0.250, abs=0.001)
+
+
+def test_known_timing_worst():
+    code, figures = run("se_codes_known.log", "--vdd", "1.8")
+    assert code == 0
+    assert figures["iso_edge_ps"] == pytest.approx(32.0, abs=0.05)
+    assert figures["iso_at_se_pct"] == pytest.approx(95.0, abs=0.05)
+    assert figures["replica_lead_ps"] == pytest.approx(142.5, abs=0.05)
+    assert figures["wl_after_iso_ps"] == pytest.approx(189.0, abs=0.05)
 
 
 def test_worst_picked_in_either_order():
-    # here stored 0 has the smaller split and is listed first
+    # here stored 0 holds the smaller split and comes first, and the worst timing sits
+    # on the other stored value
     code, figures = run("se_codes_swapped.log", "--vdd", "1.8")
     assert code == 0
-    assert figures["split_c3_mv"] == pytest.approx(120, abs=0.1)
-    assert figures["split_c15_mv"] == pytest.approx(600, abs=0.1)
-    # a failing code in the middle holds the first passing code above it
-    assert figures["read_c5"] == 0
-    assert figures["read_c0"] == 1
+    assert figures["split_c3_mv"] == pytest.approx(45, abs=0.1)
+    assert figures["split_c15_mv"] == pytest.approx(540, abs=0.1)
+    assert figures["step_min_mv"] == pytest.approx(35, abs=0.1)
+    assert figures["iso_edge_ps"] == pytest.approx(32.0, abs=0.05)
+    assert figures["iso_at_se_pct"] == pytest.approx(95.0, abs=0.05)
+    assert figures["wl_after_iso_ps"] == pytest.approx(189.0, abs=0.05)
+    # a wrong read at code 5 holds the first passing code above it
     assert figures["first_pass_code"] == 6
+    assert figures["chosen_code"] == 8
 
 
 def test_supply_from_environment():
     code, figures = run("se_codes_known.log", env={"SIGNOFF_VDD": "1.8"})
     assert code == 0
-    assert figures["split_c3_mv"] == pytest.approx(120, abs=0.1)
+    assert figures["split_c3_mv"] == pytest.approx(45, abs=0.1)
 
 
-def test_se_that_never_rose_gives_no_split():
+def test_read_with_no_edge_leaves_its_figures_out():
     code, figures = run("se_codes_never.log", "--vdd", "1.8")
     assert code == 0
     assert "split_c0_mv" not in figures
-    assert "code_step_min_mv" not in figures
-    assert figures["read_c0"] == 0
-    assert figures["split_c1_mv"] == pytest.approx(40, abs=0.1)
+    assert "code0_split_mv" not in figures
+    assert "iso_edge_ps" not in figures
+    assert figures["split_c1_mv"] == pytest.approx(5, abs=0.1)
+    assert figures["first_pass_code"] == 3
 
 
 @pytest.mark.parametrize("case", ["se_codes_missing.log", "se_codes_garbled.log", "se_codes_absent.log"])
