@@ -1,70 +1,113 @@
-* sense amplifier input offset by bisection on the bitline split
-* Each step sets the split with alterparam and reruns the same sample, so the mismatch
-* draw stays fixed. The lower bitline drops by |split| and the other stays at vdd, as in a
-* read. A step whose latch ends with the bl side high counts as a read of 1. The latch
-* nodes decide rather than q and qb, because a small split at ss_cold can leave both
-* buffered outputs high at the end of the step.
+sense amplifier input offset by bisection on the bitline split
 
-.param split=0
-.param drop_bl={max(0, -split)}
-.param drop_blb={max(0, split)}
+* The bitlines float after precharge as in a column, and a source steps each one down through
+* 10 fF. Each bisection step sets that step with alterparam and reruns the same sample, so the
+* mismatch draw stays fixed. A step whose latch ends with the bl side high reads 1. The
+* latch nodes decide, since q and qb can both still be high after a split of microvolts. The
+* offset is the bitline split where iso starts to rise, at the boundary that the search finds.
+.param step=0
+.param drop_bl={max(0, -step)}
+.param drop_blb={max(0, step)}
 
 xsense bl blb se iso pre_b q qb vdd 0 sense_amp
 
 vdd vdd 0 {vdd}
 
-* bitlines: 20 fF each as in column_rw without this amplifier, fed through 5 kohm
-vbl bl_src 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - drop_bl})
-vblb blb_src 0 pwl(0 {vdd} 1n {vdd} 1.5n {vdd - drop_blb})
-rbl bl_src bl 5k
-rblb blb_src blb 5k
-cbl bl 0 20f
-cblb blb 0 20f
+* bitlines: the column's precharge, 10 fF of wire and cells to ground and 10 fF to the source
+xprecharge bl blb pre_b vdd precharge
+cbl bl 0 10f
+cblb blb 0 10f
+vbl bl_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {vdd - drop_bl})
+vblb blb_src 0 pwl(0 {vdd} 0.5n {vdd} 0.6n {vdd - drop_blb})
+cbl_source bl_src bl 10f
+cblb_source blb_src blb 10f
 
-* controls through kit buffers
-vpre pre_src 0 pwl(0 0 1n 0 1.1n {vdd})
-viso iso_src 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 2.5n 0 2.6n {vdd})
-vse se_src 0 pwl(0 0 2.5n 0 2.6n {vdd})
-xbpre pre_src 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_2
-xbiso iso_src 0 0 vdd vdd iso sky130_fd_sc_hd__buf_2
-xbse se_src 0 0 vdd vdd se sky130_fd_sc_hd__buf_2
+* precharge released at 0.2 ns
+vpre pre_src 0 pwl(0 0 0.2n 0 0.3n {vdd})
+xbpre pre_src 0 0 vdd vdd pre_b sky130_fd_sc_hd__buf_4
 
-* next stage
+* Isolation opens at 0.3 ns and closes at 1 ns. A kit buffer alone gives about 45 ps at
+* ss_cold, so two inverters stand in for the iso driver and give 27 to 34 ps (10-90 %).
+viso iso_src 0 pwl(0 {vdd} 0.3n {vdd} 0.4n 0 1n 0 1.02n {vdd})
+xbiso iso_src 0 0 vdd vdd iso_in sky130_fd_sc_hd__buf_16
+xisodrive1p iso_mid iso_in vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xisodrive1n iso_mid iso_in 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xisodrive2p iso iso_mid vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xisodrive2n iso iso_mid 0 0 sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+ciso iso 0 4f
+
+* The footer fires from iso through a kit and2, which stands in for the detector at the
+* far end of the line and tracks it over corners. The read window gates it.
+vread read_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+xbread read_src 0 0 vdd vdd read sky130_fd_sc_hd__buf_2
+xbse iso read 0 0 vdd vdd se sky130_fd_sc_hd__and2_4
+
+* next stage: output latch, q and qb wire, dout into 5 fF and a kit buffer
 xdata q qb dout vdd 0 dout_latch
+cq q 0 2f
+cqb qb 0 2f
+cdout dout 0 5f
+xnext dout 0 0 vdd vdd next sky130_fd_sc_hd__buf_2
+cnext next 0 5f
 
 .control
 set num_threads=1
-save q qb se vdd xsense.latch xsense.latch_b
+save iso se q qb bl blb xsense.latch xsense.latch_b vdd
+let time_stop = 2.4n
 
-* range check: the ends must read 0 and 1
-alterparam split=-0.1
+* range check: the largest steps must read 0 and 1, and se must follow iso at 90 %
+alterparam step=-0.5
 reset
-tran 5p 3.5n
-let half_value = v(vdd)[0] / 2
+tran 10p $&time_stop
+let supply = v(vdd)[0]
+let half_value = supply / 2
 set half = $&half_value
+let iso_high_value = 0.9 * supply
+let level_value = 0.1 * supply
+set iso_high = $&iso_high_value
+set level = $&level_value
+meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
+meas tran bl_low find v(bl) at=iso_closing > /dev/null
+meas tran blb_low find v(blb) at=iso_closing > /dev/null
+let split_low = bl_low - blb_low
+set split_low_value = $&split_low
 let end = length(time) - 1
 let bracketed = v(xsense.latch)[end] lt v(xsense.latch_b)[end]
 set low_ok = $&bracketed
 destroy all
-alterparam split=0.1
+alterparam step=0.5
 reset
-tran 5p 3.5n
+tran 10p $&time_stop
+meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
+meas tran iso_closed when v(iso)=$iso_high rise=1 > /dev/null
+meas tran se_start when v(se)=$level rise=1 > /dev/null
+meas tran bl_high find v(bl) at=iso_closing > /dev/null
+meas tran blb_high find v(blb) at=iso_closing > /dev/null
+let split_high = bl_high - blb_high
+set split_high_value = $&split_high
+let iso_edge_ps = 1e12 * (iso_closed - iso_closing)
+let iso_to_se_ps = 1e12 * (se_start - iso_closed)
+echo "iso_edge_ps = $&iso_edge_ps"
+echo "iso_to_se_ps = $&iso_to_se_ps"
+let se_late = se_start gt iso_closed
+set se_late_value = $&se_late
 let end = length(time) - 1
 let bracketed = v(xsense.latch)[end] gt v(xsense.latch_b)[end]
 set high_ok = $&bracketed
 destroy all
 
-* bisection, 12 steps to 0.05 mV
+* bisection on the source step, 12 steps to about 0.06 mV of split
 setplot const
-let low = -0.1
-let high = 0.1
+let coupling = ($split_high_value - $split_low_value) / 1.0
+let low = -0.5
+let high = 0.5
 let steps = 0
 while steps < 12
   let middle = (low + high) / 2
   set middle_value = $&middle
-  alterparam split=$middle_value
+  alterparam step=$middle_value
   reset
-  tran 5p 3.5n
+  tran 10p $&time_stop
   let end = length(time) - 1
   let reads_one = v(xsense.latch)[end] gt v(xsense.latch_b)[end]
   set reads_one_value = $&reads_one
@@ -78,16 +121,32 @@ while steps < 12
   let steps = steps + 1
 end
 
-* resolve time of a 60 mV split in each direction
-alterparam split=0.06
+* split at the boundary
+let middle = (low + high) / 2
+set middle_value = $&middle
+alterparam step=$middle_value
 reset
-tran 5p 3.5n
+tran 10p $&time_stop
+meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
+meas tran bl_boundary find v(bl) at=iso_closing > /dev/null
+meas tran blb_boundary find v(blb) at=iso_closing > /dev/null
+let boundary_mv = 1000 * (bl_boundary - blb_boundary)
+set boundary_value = $&boundary_mv
+destroy all
+
+* resolve time of a 60 mV split in each direction, se to the falling output
+setplot const
+let step_60 = 0.06 / coupling
+set step_60_value = $&step_60
+alterparam step=$step_60_value
+reset
+tran 10p $&time_stop
 meas tran resolve_one trig v(se) val=$half rise=1 targ v(qb) val=$half fall=1 > /dev/null
 set resolve_one_value = $&resolve_one
 destroy all
-alterparam split=-0.06
+alterparam step=-$step_60_value
 reset
-tran 5p 3.5n
+tran 10p $&time_stop
 meas tran resolve_zero trig v(se) val=$half rise=1 targ v(q) val=$half fall=1 > /dev/null
 set resolve_zero_value = $&resolve_zero
 destroy all
@@ -95,11 +154,14 @@ setplot const
 let resolve_ns = 1e9 * max($resolve_one_value, $resolve_zero_value)
 echo "resolve_ns = $&resolve_ns"
 
-if $low_ok = 1 and $high_ok = 1
-  let offset_mv = 1000 * (low + high) / 2
-  echo "offset_mv = $&offset_mv"
+if $se_late_value = 0
+  echo "sa_offset: se starts before iso reaches 90 %, no figure"
 else
-  echo "sa_offset: offset outside +-100 mV, no figure"
+  if $low_ok = 1 and $high_ok = 1
+    echo "offset_mv = $boundary_value"
+  else
+    echo "sa_offset: offset outside the range of the source step, no figure"
+  end
 end
 .endc
 .end

@@ -13,12 +13,10 @@ INSTANCE = "xsense bl blb se iso pre_b q qb vdd 0 sense_amp"
 CONFIG = """include = "signoff/yerlatch.limits.toml"
 name = "test_sa_offset"
 [library]
-cells = ["sense_amp", "dout_latch"]
+cells = ["sense_amp", "dout_latch", "precharge"]
 schematic = "cells/{cell}.spice"
-[[cell]]
-name = "sky130_fd_sc_hd__buf_2"
-schematic = ""
-"""
+""" + "".join(f'[[cell]]\nname = "sky130_fd_sc_hd__{kit}"\nschematic = ""\n'
+          for kit in ("buf_2", "buf_4", "buf_16", "and2_4"))
 
 # a series source lifts one input of the amplifier above its bitline
 PLANTS = {
