@@ -13,7 +13,8 @@ corner_of = $(or $(filter $(1),tt ss_cold ff_hot sf_cold fs_hot),$(patsubst tt,t
 SIM_CORNER = $(call corner_of,$(CORNER))
 SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
 
-.PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean
+.PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean \
+	mismatch crossings
 
 all: build
 
@@ -52,6 +53,22 @@ layout-png: build/layout/column.gds
 
 build/layout/column.gds: layout/column.py cells/bitcell.spice cells/precharge.spice cells/sense_amp.spice cells/write_driver.spice
 	$(PYTHON) layout/column.py --out $@
+
+# 30 fixed-seed samples of the far column at every corner, beyond the 10 at two corners in CI
+mismatch: build
+	signoff sim signoff/yerlatch.toml column_mc --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30 \
+	    -j 2 --out build/mismatch
+
+# each block's shortest bench where the specification's ranges cross: slow and cold at the top
+# supply, fast and hot at the bottom one; then drift along the other diagonal
+CROSSING_BENCHES = se_codes sa_offset snm dout_latch decoder phase_gen
+crossings: build
+	signoff sim signoff/yerlatch.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.95 --at temp=-40 \
+	    -j 2 --out build/crossings/ss_1v95_m40
+	signoff sim signoff/yerlatch.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --at temp=125 \
+	    -j 2 --out build/crossings/ff_1v6_125
+	signoff sim signoff/yerlatch.toml drift --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at diagonal=1 \
+	    -j 2 --out build/crossings/drift_diagonal
 
 generated:
 	$(PYTHON) tools/gen_netlists.py --check

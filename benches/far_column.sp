@@ -77,13 +77,13 @@ ciso_far iso_far vss 6f
 * se back from the far column, footers of 15 columns along it
 rse_far se se_mid sky130_fd_pr__res_generic_m2 w=0.14 l=30
 rse_near se_mid se_near sky130_fd_pr__res_generic_m2 w=0.14 l=30
-xse_mid vss se_mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7
-xse_near vss se_near vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+xse_mid vss se_mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=7
+xse_near vss se_near vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
 cse_mid se_mid vss 6f
 cse_near se_near vss 6f
 
 * pre_b and wen gates of 15 columns, and the wires
-xpre_load vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=98
+xpre_load vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=44
 xwen_load vss wen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=60
 cpre_b pre_b vss 12f
 cwen wen vss 12f
@@ -111,4 +111,6 @@ cclk_i clk_i vss 30f
 .ic v(xcol.xcell13.q)={vdd * other} v(xcol.xcell13.qb)={vdd * stored}
 .ic v(xcol.xcell14.q)={vdd * other} v(xcol.xcell14.qb)={vdd * stored}
 .ic v(xcol.xcell15.q)={vdd * stored} v(xcol.xcell15.qb)={vdd * other}
-.ic v(xdout.one)={vdd * stored} v(xdout.zero)={vdd * other}
+* the output starts opposite to word 15, as after a failed read of it, so that only a read
+* that resolves can return the stored value
+.ic v(xdout.one)={vdd * other} v(xdout.zero)={vdd * stored}

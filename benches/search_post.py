@@ -17,6 +17,7 @@ import sys
 CODES = range(16)
 GUARD = 2
 SEARCH, CHECK = 0, 1
+ORDER = [0, 1]
 
 
 class LogError(Exception):
@@ -76,43 +77,46 @@ def split_mv(read):
     return 1000 * (difference if read["stored"] else -difference)
 
 
-def first_pass(reads, stored, start):
-    """Replays one search: the codes must run up from start without a gap and stop at the first pass."""
-    searched = [read for read in reads if read["stored"] == stored]
-    if not searched:
-        raise LogError(f"stored {stored}: no search reads")
-    for index, read in enumerate(searched):
-        if read["code"] != start + index:
-            raise LogError(f"stored {stored}: code {read['code']} searched where {start + index} was due")
-        if reads_back(read):
-            if index != len(searched) - 1:
-                raise LogError(f"stored {stored}: the search went on past its pass at code {read['code']}")
-            return read["code"]
-    if searched[-1]["code"] != CODES[-1]:
-        raise LogError(f"stored {stored}: the search stopped at code {searched[-1]['code']} without a pass")
-    return None
-
-
 def calibrate(reads, direction):
-    """First passing codes of both patterns and the code that the controller holds."""
+    """Replays one search: codes run up from 0 without a gap, each reads 0 and then 1 until one
+    fails, and the search stops at the first code that reads both. Returns that code (None
+    when no code passes) and the code that the controller then holds."""
     search = [read for read in reads if read["direction"] == direction and read["phase"] == SEARCH]
-    first_a = first_pass(search, 1, 0)
-    first_b = None
-    if first_a is None:
-        if any(read["stored"] == 0 for read in search):
-            raise LogError("pattern B was searched although pattern A never passed")
-    else:
-        first_b = first_pass(search, 0, first_a)
-    chosen = CODES[-1] if first_b is None else min(first_b + GUARD, CODES[-1])
-    return first_a, first_b, chosen
+    if not search:
+        raise LogError(f"direction {direction}: no search reads")
+    codes = []
+    for read in search:
+        if not codes or codes[-1][0] != read["code"]:
+            codes.append((read["code"], []))
+        codes[-1][1].append(read)
+    first = None
+    for index, (code, at_code) in enumerate(codes):
+        if code != index:
+            raise LogError(f"direction {direction}: code {code} searched where {index} was due")
+        if [read["stored"] for read in at_code] != ORDER[:len(at_code)]:
+            raise LogError(f"direction {direction}, code {code}: values read out of order")
+        results = [reads_back(read) for read in at_code]
+        if False in results[:-1]:
+            raise LogError(f"direction {direction}, code {code}: the search read on after a failure")
+        if all(results) and len(results) == len(ORDER):
+            if index != len(codes) - 1:
+                raise LogError(f"direction {direction}: the search went on past its pass at code {code}")
+            first = code
+        elif results[-1]:
+            raise LogError(f"direction {direction}, code {code}: the search stopped before a failure")
+    if first is None and codes[-1][0] != CODES[-1]:
+        raise LogError(f"direction {direction}: the search stopped at code {codes[-1][0]} without a pass")
+    chosen = CODES[-1] if first is None else min(first + GUARD, CODES[-1])
+    return first, chosen
 
 
 def figures(reads, prefix):
     results = {}
     errors = 0
     splits = []
-    for direction in sorted({read["direction"] for read in reads}):
-        first_a, first_b, chosen = calibrate(reads, direction)
+    directions = sorted({read["direction"] for read in reads})
+    for direction in directions:
+        first, chosen = calibrate(reads, direction)
         checks = [read for read in reads if read["direction"] == direction and read["phase"] == CHECK]
         if sorted(read["stored"] for read in checks) != [0, 1]:
             raise LogError(f"direction {direction}: expected one read of each stored value at the chosen code")
@@ -122,15 +126,12 @@ def figures(reads, prefix):
             errors += 0 if correct(read) else 1
             if read["fired"]:
                 splits.append(split_mv(read))
-        suffix = f"_{direction}"
-        if first_a is not None:
-            results[f"{prefix}_first_a{suffix}"] = first_a
-        if first_b is not None:
-            results[f"{prefix}_first_b{suffix}"] = first_b
-        results[f"{prefix}_code{suffix}"] = chosen
-        results[f"{prefix}_cal_fail{suffix}"] = int(first_b is None)
+        if first is not None:
+            results[f"{prefix}_first_{direction}"] = first
+        results[f"{prefix}_code_{direction}"] = chosen
+        results[f"{prefix}_cal_fail_{direction}"] = int(first is None)
     results[f"{prefix}_errors"] = errors
-    if len(splits) == 2 * len({read["direction"] for read in reads}):
+    if len(splits) == 2 * len(directions):
         results[f"{prefix}_split_mv"] = min(splits)
     return results
 

@@ -33,19 +33,19 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xwe_b we_q we_b vdd vss phase_gen_inv
 xread_b cs_q we_b read_b vdd vss phase_gen_nand2
 
-* word-line enable, two gates from the clock; sensed drops it
-xsensed_b sensed sensed_b vdd vss phase_gen_inv
+* word-line enable, two gates from the clock
 * clock on the top device
-xwl_en_n clk_i cs_q sensed_b wl_en_n vdd vss phase_gen_nand3 wn=3 wp=3
-* wl_en: 16 final nand inputs, the two replica rows and 40 um of line
-xwl_en wl_en_n wl_en vdd vss phase_gen_inv wn=3 wp=10
+xwl_en_n clk_i cs_q wl_en_n vdd vss phase_gen_nand2 wn=4 wp=3
+* wl_en: 16 final nand inputs, the two replica rows and 40 um of line. sensed pulls it down
+* in one gate, so the word line falls soon after the sense moment and the bitlines stop.
+xwl_en wl_en_n sensed wl_en vdd vss phase_gen_nor2 wn=8 wp=16
 
 * precharge release
 * pre_b rises with the clock but falls only after a replica row, driven from wl_en like
 * every row, has dropped its word line. The nand and driver are a row's, so row_n rises
 * exactly as a row's n1 does.
 xrow_n wl_en vdd vdd row_n vdd vss phase_gen_nand3 wn=0.42 wp=1
-xrow row_n row vdd vss phase_gen_inv wn=4 wp=8
+xrow row_n row vdd vss phase_gen_inv wn=1 wp=2
 * a quarter of the load of a row
 xrow_load1 vss row vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrow_load2 vss row vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -57,9 +57,9 @@ xrow_load7 vss row vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12
 xrow_load8 vss row vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhold1 row hold1 vdd vss phase_gen_inv
 xhold2 hold1 hold vdd vss phase_gen_inv
-xpre_n clk_i hold pre_n vdd vss phase_gen_nor2 wn=4 wp=6
+xpre_n clk_i hold pre_n vdd vss phase_gen_nor2 wn=2 wp=4
 * pre_b: about 100 um of precharge gates
-xpre_b pre_n pre_b vdd vss phase_gen_inv wn=5 wp=20
+xpre_b pre_n pre_b vdd vss phase_gen_inv wn=3 wp=10
 
 * read phase
 * rd comes from the node that releases pre_b, so it rises as precharge ends. It falls with

@@ -63,27 +63,33 @@ xs1_reset s1 rd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * weak holders keep the floating domino nodes through a long read at ff_hot
 xs1_hold s1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * s2: 60 um of iso driver gates
-xs2_n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xs2_n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xs2_reset s2 rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_hold s2 iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sensed: to phase_gen, which drops wl_en
-xsensed s2 sensed vdd vss se_delay_inv wn=1 wp=2
+* sensed: the wl_en pull-down in phase_gen and 30 um of line
+xsensed s2 sensed vdd vss se_delay_inv wn=1 wp=3
 
 * iso driver: high while rd is low, falls as a read starts, rises at the sense moment
 * 48 um into 32 isolation gates and 60 um of line, folded so the drain is shared
-xiso_ps iso s2 vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 ad=7.2 as=7.2 pd=48.58 ps=48.58
+xiso_ps iso s2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=3.6 as=3.6 pd=24.58 ps=24.58
 xiso_pr iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * stack: iso open before the word line rises at ff_hot
-xiso_nr iso rd iso_s vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.8 as=1.8 pd=12.29 ps=12.29
-xiso_ns iso_s s2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.8 as=1.8 pd=12.29 ps=12.29
+xiso_nr iso rd iso_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.2 as=1.2 pd=8.29 ps=8.29
+xiso_ns iso_s s2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.2 as=1.2 pd=8.29 ps=8.29
 
-* se: fired when iso is near the supply at the far column, low while rd is low
-* a series nmos pair against a 4 um pmos puts the trip of det_n high
-xdet_pi det_n iso vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* rd side sized to drop se fast at the falling edge, before the se driver draws crowbar current
-xdet_pr det_n rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdet_ni det_n iso det_s vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=0.6 pd=8.58 ps=4.3
-xdet_nr det_s rd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.6 as=1.16 pd=4.3 ps=8.58
-* se driver: 16 footers of 4 um and 60 um of line
-xse det_n se vdd vss se_delay_inv wn=6 wp=20
+* se: fired when iso is near the supply, armed by sensed and dropped by rd
+* Arming by rd alone let det_n fall for a moment as a read began, before iso had fallen, and
+* a small se driver passed that as a pulse onto the footers. rd still drops se first at the
+* falling edge, because the domino behind sensed resets later, while pre_b opens the latch
+* precharge against the footers.
+* the series nmos stack against 2 um pmos puts the trip of det_n high
+xdet_pi det_n iso vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_ps det_n sensed vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_pr det_n rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdet_ni det_n iso det_s vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.45 pd=6.58 ps=3.3
+xdet_ns det_s sensed det_r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.45 pd=3.3 ps=3.3
+xdet_nr det_r rd vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.45 as=0.87 pd=3.3 ps=6.58
+* se driver: 16 footers of 1 um and 60 um of line
+xse det_n se vdd vss se_delay_inv wn=2 wp=6
 .ends se_delay

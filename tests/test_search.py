@@ -26,20 +26,20 @@ def run(case, prefix="mc", env=None):
 def test_search_and_guard_follow_the_controller():
     code, figures = run("search_known.log")
     assert code == 0
-    assert figures["mc_first_a_0"] == 3
-    assert figures["mc_first_b_0"] == 4
-    assert figures["mc_code_0"] == 6
+    # code 2 reads 0 back but not 1; code 3 reads both
+    assert figures["mc_first_0"] == 3
+    assert figures["mc_code_0"] == 5
     assert figures["mc_cal_fail_0"] == 0
     assert figures["mc_errors"] == 0
 
 
 def test_smallest_split_wins_in_either_order():
-    # known: 150 mV reading 1 and 120 mV reading 0; swapped: the other way round
+    # known: 120 mV reading 0 and 150 mV reading 1; swapped: the other way round
     for case in ("search_known.log", "search_swapped.log"):
         code, figures = run(case)
         assert code == 0
         assert figures["mc_split_mv"] == pytest.approx(120, abs=0.1)
-    assert run("search_swapped.log")[1]["mc_code_0"] == 5
+    assert run("search_swapped.log")[1]["mc_code_0"] == 3
 
 
 def test_drift_counts_a_wrong_read_in_each_direction():
@@ -49,13 +49,13 @@ def test_drift_counts_a_wrong_read_in_each_direction():
     assert figures["drift_code_1"] == 6
     # calibrated hot at code 3, the cold read of a stored 0 comes back as 1
     assert figures["drift_errors"] == 1
-    assert figures["drift_split_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["drift_split_mv"] == pytest.approx(-10, abs=0.1)
 
 
 def test_guard_saturates_at_code_15():
     code, figures = run("search_saturated.log")
     assert code == 0
-    assert figures["mc_first_b_0"] == 14
+    assert figures["mc_first_0"] == 14
     assert figures["mc_code_0"] == 15
     assert figures["mc_split_mv"] == pytest.approx(190, abs=0.1)
 
@@ -69,7 +69,8 @@ def test_no_passing_code_holds_15_and_fails_both_reads():
     assert "mc_split_mv" not in figures
 
 
-@pytest.mark.parametrize("case", ["search_garbled.log", "search_missing.log", "search_gap.log", "absent.log"])
+@pytest.mark.parametrize("case", ["search_garbled.log", "search_missing.log", "search_gap.log",
+                                  "search_overrun.log", "absent.log"])
 def test_bad_logs_fail(case):
     code, figures = run(case)
     assert code != 0

@@ -112,12 +112,13 @@ def harness():
     for bit in range(BITS):
         lines.append(f"cdout{bit} dout{bit} 0 5f")
         lines.append(f"xnext{bit} dout{bit} 0 0 vdd_bench vdd_bench next{bit} sky130_fd_sc_hd__buf_1")
+    # the columns are the drawn one, extracted flat, so a cell's node xcell3/q is named xcell3_q
     lines += ["", "* power-up cell states"]
     for word in range(WORDS):
         for bit in range(BITS):
             high = (initial_word(word) >> bit) & 1
             node = f"xcore.xarray.xcol{bit}.xcell{word}"
-            lines.append(f".ic v({node}.q)={{{'vdd' if high else '0'}}} v({node}.qb)={{{'0' if high else 'vdd'}}}")
+            lines.append(f".ic v({node}_q)={{{'vdd' if high else '0'}}} v({node}_qb)={{{'0' if high else 'vdd'}}}")
     lines += ["", "* output latches hold 0 at power-up"]
     lines += [f".ic v(xcore.xdout{bit}.one)=0 v(xcore.xdout{bit}.zero)={{vdd}}" for bit in range(BITS)]
     lines.append("")
