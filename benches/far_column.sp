@@ -47,8 +47,8 @@ xclock_load_n vss clk_i vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 xclock_load_p vdd clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9 m=15
 
 * timing path
-xphase clk_i cs_q we_q sensed pre_b wl_en rd wen vdd_phase vss phase_gen
-xdelay wl_en rd c0 c1 c2 c3 iso se sensed vdd_delay vss se_delay
+xphase clk_i cs_q we_q sensed pre_b wl_early wl_en rd wen vdd_phase vss phase_gen
+xdelay wl_early rd c0 c1 c2 c3 iso se sensed vdd_delay vss se_delay
 xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss row_decoder
 
 * far column, last on the iso line and first on the se line, and its data latch
@@ -69,8 +69,8 @@ cwl15 wl15 vss 8f
 * iso across the array, 60 um of metal 2 with the isolation pairs of 15 columns along it
 riso_near iso iso_mid sky130_fd_pr__res_generic_m2 w=0.14 l=30
 riso_far iso_mid iso_far sky130_fd_pr__res_generic_m2 w=0.14 l=30
-xiso_mid vdd iso_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=16
-xiso_far vdd iso_far vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=14
+xiso_mid vdd iso_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 m=16
+xiso_far vdd iso_far vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 m=14
 ciso_mid iso_mid vss 6f
 ciso_far iso_far vss 6f
 

@@ -29,8 +29,8 @@ xcs cs_in clk_i vss vss vdd vdd cs_q sky130_fd_sc_hd__dlxtn_1
 xwe we_in clk_i vss vss vdd vdd we_q sky130_fd_sc_hd__dlxtn_1
 
 * timing path; code 15 fires latest, so a read holds its word line closest to the falling edge
-xphase clk_i cs_q we_q sensed pre_b wl_en rd wen vdd vss phase_gen
-xdelay wl_en rd vdd vdd vdd vdd iso se sensed vdd vss se_delay
+xphase clk_i cs_q we_q sensed pre_b wl_early wl_en rd wen vdd vss phase_gen
+xdelay wl_early rd vdd vdd vdd vdd iso se sensed vdd vss se_delay
 xdecoder a0 a1 a2 a3 wl_en wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss row_decoder
 
 * word-line loads: 16 columns, half the pass gates see a low cell node

@@ -27,18 +27,27 @@ xna y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends phase_gen_nor2
 
-.subckt phase_gen clk_i cs_q we_q sensed pre_b wl_en rd wen vdd vss
+.subckt phase_gen clk_i cs_q we_q sensed pre_b wl_early wl_en rd wen vdd vss
 
 * access selects, settled while the clock is low
 xwe_b we_q we_b vdd vss phase_gen_inv
 xread_b cs_q we_b read_b vdd vss phase_gen_nand2
 
-* word-line enable, two gates from the clock
+* replica enable, two gates from the clock
 * clock on the top device
-xwl_en_n clk_i cs_q wl_en_n vdd vss phase_gen_nand2 wn=4 wp=3
-* wl_en: 16 final nand inputs, the two replica rows and 40 um of line. sensed pulls it down
-* in one gate, so the word line falls soon after the sense moment and the bitlines stop.
-xwl_en wl_en_n sensed wl_en vdd vss phase_gen_nor2 wn=8 wp=16
+xwl_en_n clk_i cs_q wl_en_n vdd vss phase_gen_nand2 wn=2 wp=2
+* wl_early: the replica row in se_delay and the first delay stage
+xwl_early wl_en_n sensed wl_early vdd vss phase_gen_nor2 wn=1 wp=4
+
+* row enable
+* The rows start two gates after the replica row, so that the sense path (replica row,
+* starved stage, iso driver) closes isolation at code 0 just before the far cell conducts.
+* The delay is in plain gates, as the sense path is, so it scales with it over supply and
+* temperature. sensed reaches the rows past it, so the word line still falls one gate
+* after the sense moment.
+xlate wl_early late_n vdd vss phase_gen_inv wn=1 wp=2
+* wl_en: 16 final nand inputs, the replica row of pre_b and 40 um of line
+xwl_en late_n sensed wl_en vdd vss phase_gen_nor2 wn=8 wp=16
 
 * precharge release
 * pre_b rises with the clock but falls only after a replica row, driven from wl_en like

@@ -12,18 +12,16 @@ xny y n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2
 .subckt row_decoder_row p q en wl vdd vss
 * wl_en on the top device, the predecoded pair has settled below it
 * en pull-up: ends the word line soon after the sense moment, which sets the bitline swing
-xpen n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xpen n1 en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpp n1 p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpq n1 q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Minimum pull-down stack on purpose. n1 carries the full driver gate, and the replica
-* in se_delay carries a quarter of it, so the replica row leads this one by the nand's
-* own delay; the sense path needs that lead at code 0.
-xnen n1 en s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
-xnp s1 p s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xnq s2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.061 as=0.122 pd=0.71 ps=1.42
+* stack: n1 falls sharply onto the driver, so the far word line rises in a few tens of ps
+xnen n1 en s1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.18 pd=2.98 ps=1.5
+xnp s1 p s2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.18 pd=1.5 ps=1.5
+xnq s2 q vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.35 pd=1.5 ps=2.98
 * word-line driver: 32 pass gates and the line, about 35 fF, edge set by n1
 xpwl wl n1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* nmos a quarter of the pmos: n1 falls slowly, and a wide nmos would conduct through it
+* nmos at a third of the pmos: the falling word line ends the bitline swing
 xnwl wl n1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends row_decoder_row
 

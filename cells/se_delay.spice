@@ -18,15 +18,15 @@ xswn x c k vss sky130_fd_pr__nfet_01v8 w={0.58*units} l=0.15 ad={0.17*units} as=
 xcap vss k vss vss sky130_fd_pr__nfet_01v8 w={1.15*units} l=0.5 ad={0.33*units} as={0.33*units} pd={2.3*units+0.58} ps={2.3*units+0.58}
 .ends se_delay_bit
 
-.subckt se_delay wl_en rd c0 c1 c2 c3 iso se sensed vdd vss
+.subckt se_delay wl_early rd c0 c1 c2 c3 iso se sensed vdd vss
 
 * replica row: the final nand of row_decoder
-xrep_pen rep_n wl_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrep_pen rep_n wl_early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_pp rep_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_pq rep_n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrep_nen rep_n wl_en rep_s1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrep_np rep_s1 vdd rep_s2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrep_nq rep_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrep_nen rep_n wl_early rep_s1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.18 pd=2.98 ps=1.5
+xrep_np rep_s1 vdd rep_s2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.18 pd=1.5 ps=1.5
+xrep_nq rep_s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.18 as=0.35 pd=1.5 ps=2.98
 * driver an eighth of the row's, so rep_n falls well ahead of a row's n1
 xrep_pwl rwl rep_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrep_nwl rwl rep_n vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -57,26 +57,29 @@ xbit3 x c3 c3_b vdd vss se_delay_bit units=8
 
 * sense chain, domino: s1 is reset low and s2 high while rd is low
 xrd_b rd rd_b vdd vss se_delay_inv wn=1 wp=2
-* s1: a pmos alone, so x trips it with no fight from an nmos
-xs1_p s1 x vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* s1: pmos only, so x trips it with no fight from an nmos
+* rd_b cuts the pull-up as a read ends: x recharges slowly through its code load, and the
+* reset nmos would otherwise fight a pmos still held on by it
+xs1_p s1m x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=0.9 pd=12.58 ps=6.3
+xs1_e s1 rd_b s1m vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=0.9 as=1.74 pd=6.3 ps=12.58
 xs1_reset s1 rd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * weak holders keep the floating domino nodes through a long read at ff_hot
 xs1_hold s1 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* s2: 60 um of iso driver gates
-xs2_n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* s2: 40 um of iso driver gates
+xs2_n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xs2_reset s2 rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2_hold s2 iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * sensed: to phase_gen, which drops wl_en
 * sensed: the wl_en pull-down in phase_gen and 30 um of line
-xsensed s2 sensed vdd vss se_delay_inv wn=1 wp=3
+xsensed s2 sensed vdd vss se_delay_inv wn=2 wp=6
 
 * iso driver: high while rd is low, falls as a read starts, rises at the sense moment
-* 48 um into 32 isolation gates and 60 um of line, folded so the drain is shared
-xiso_ps iso s2 vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=3.6 as=3.6 pd=24.58 ps=24.58
-xiso_pr iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 28 um into 32 isolation gates of 4 um and 60 um of line, folded so the drain is shared
+xiso_ps iso s2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=4.2 as=4.2 pd=28.58 ps=28.58
+xiso_pr iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stack: iso open before the word line rises at ff_hot
-xiso_nr iso rd iso_s vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.2 as=1.2 pd=8.29 ps=8.29
-xiso_ns iso_s s2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=1.2 as=1.2 pd=8.29 ps=8.29
+xiso_nr iso rd iso_s vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.8 as=1.8 pd=12.29 ps=12.29
+xiso_ns iso_s s2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.8 as=1.8 pd=12.29 ps=12.29
 
 * se: fired when iso is near the supply, armed by sensed and dropped by rd
 * Arming by rd alone let det_n fall for a moment as a read began, before iso had fallen, and

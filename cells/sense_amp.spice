@@ -2,10 +2,11 @@
 .subckt sense_amp bl blb se iso pre_b q qb vdd vss
 
 * isolation pair on the global iso line, open while iso is low
-* 8 um in two fingers around a shared latch-side drain: the latch then holds 85 % of the
-* bitline split at sf_cold, the corner where it follows worst
-xisol bl iso latch vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58
-xisor blb iso latch_b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=1.16 pd=17.16 ps=8.58
+* 4 um in two fingers around a shared latch-side drain. 8 um holds 88 % of the bitline
+* split at sf_cold against 79 % here, but puts 0.36 pJ more on the iso line every read,
+* which the read energy limit cannot carry.
+xisol bl iso latch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xisor blb iso latch_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * cross-coupled pull-downs, two fingers each
 * 1 um2 each for matching; 2.8/0.36 puts less drain on the latch nodes than 4/0.25

@@ -51,8 +51,8 @@ def core():
     inputs = ["cs", "we"] + [f"a{index}" for index in range(4)] + [f"d{index}" for index in range(BITS)]
     for net in inputs:
         lines.append(f"xlatch_{net} {net} clk_i vss vss vdd_io vdd_io {net}_q sky130_fd_sc_hd__dlxtn_1")
-    lines += ["", "* timing", "xphase clk_i cs_q we_q sensed pre_b wl_en rd wen vdd_timing vss phase_gen",
-              "xsedelay wl_en rd c0 c1 c2 c3 iso se sensed vdd_timing vss se_delay", "",
+    lines += ["", "* timing", "xphase clk_i cs_q we_q sensed pre_b wl_early wl_en rd wen vdd_timing vss phase_gen",
+              "xsedelay wl_early rd c0 c1 c2 c3 iso se sensed vdd_timing vss se_delay", "",
               "* decode and array",
               f"xdecoder a0_q a1_q a2_q a3_q wl_en {names('wl', WORDS)} vdd_timing vss row_decoder",
               f"xarray {names('wl', WORDS)} pre_b se iso wen "
