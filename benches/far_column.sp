@@ -69,8 +69,8 @@ cwl15 wl15 vss 8f
 * iso across the array, 60 um of metal 2 with the isolation pairs of 15 columns along it
 riso_near iso iso_mid sky130_fd_pr__res_generic_m2 w=0.14 l=30
 riso_far iso_mid iso_far sky130_fd_pr__res_generic_m2 w=0.14 l=30
-xiso_mid vdd iso_mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 m=16
-xiso_far vdd iso_far vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29 m=14
+xiso_mid vdd iso_mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=16
+xiso_far vdd iso_far vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=14
 ciso_mid iso_mid vss 6f
 ciso_far iso_far vss 6f
 

@@ -33,8 +33,6 @@ foreach stored 1 0
     let held = v(xcol.xcell15.q)[0] gt half
     if held ne $stored
       echo "se_read $stored $code none word 15 does not start at $stored"
-      destroy all
-      continue
     end
 
     * a failed measure keeps its last value, so every one starts at -1
@@ -56,13 +54,18 @@ foreach stored 1 0
     meas tran replica when v(xdelay.rwl)=$&half rise=1 from=$&edge
     meas tran far when v(wl15)=$&half rise=1 from=$&edge
     meas tran dropped when v(wl15)=$&half fall=1 from=$&far
-    let timed = (first_edge gt 0) & (edge gt 0) & (opened gt 0) & (iso_start gt 0) & (iso_top gt 0)
-    let timed = timed & (fire gt 0) & (replica gt 0) & (far gt 0) & (dropped gt 0)
+    let timed = (first_edge gt 0) & (edge gt 0) & (opened gt 0) & (iso_start gt 0) & (fire gt 0)
+    * at the shortest codes sensed can drop the far word line before it reaches half the
+    * supply, so the word-line timing of such a read is printed as nan
+    let traced = (iso_top gt 0) & (replica gt 0) & (far gt 0) & (dropped gt 0)
     if timed = 0
       echo "se_read $stored $code none an edge was not found"
-      destroy all
-      continue
     end
+
+    * ngspice's continue leaves both loops here, so a failed read falls through to the next
+    * code with its figures unprinted
+    let good = timed & (held eq $stored)
+    if good
 
     meas tran latch find v(xcol.xsense.latch) at=$&fire
     meas tran latch_b find v(xcol.xsense.latch_b) at=$&fire
@@ -86,7 +89,12 @@ foreach stored 1 0
     let delay_fj = -charge_delay * supply * 1e15
     let phase_fj = -charge_phase * supply * 1e15
     let decoder_fj = -charge_decoder * supply * 1e15
-    echo "se_read $stored $code $&latch $&latch_b $&bl $&blb $&dout_first $&dout_last $&iso_edge_ps $&iso_level $&lead_ps $&after_ps $&delay_fj $&phase_fj $&decoder_fj"
+    if traced
+      echo "se_read $stored $code $&latch $&latch_b $&bl $&blb $&dout_first $&dout_last $&iso_edge_ps $&iso_level $&lead_ps $&after_ps $&delay_fj $&phase_fj $&decoder_fj"
+    else
+      echo "se_read $stored $code $&latch $&latch_b $&bl $&blb $&dout_first $&dout_last nan $&iso_level nan nan $&delay_fj $&phase_fj $&decoder_fj"
+    end
+    end
     destroy all
   end
 end

@@ -28,6 +28,8 @@ STORED = (0, 1)
 FIELDS = ("latch", "latch_b", "bl", "blb", "dout_first", "dout_last", "iso_edge_ps",
           "iso_at_se", "lead_ps", "wl_after_iso_ps", "delay_fj", "phase_fj", "decoder_fj")
 GUARD = 2
+# word-line timing, nan in a read whose far word line never reached half the supply
+TRACE = ("iso_edge_ps", "lead_ps", "wl_after_iso_ps")
 
 
 class LogError(Exception):
@@ -58,8 +60,10 @@ def parse(lines):
             values = [float(field) for field in fields[3:]]
         except ValueError:
             raise LogError(f"line {number}: bad number: {line.strip()}")
-        if not all(math.isfinite(value) for value in values):
-            raise LogError(f"line {number}: value not finite: {line.strip()}")
+        for name, value in zip(FIELDS, values):
+            if math.isfinite(value) or (math.isnan(value) and name in TRACE):
+                continue
+            raise LogError(f"line {number}: {name} not finite: {line.strip()}")
         reads[(stored, code)] = dict(zip(FIELDS, values))
     missing = [(s, c) for s in STORED for c in CODES if (s, c) not in reads]
     if missing:
@@ -121,10 +125,12 @@ def figures(reads, vdd):
 
     timed = [read for read in reads.values() if read is not None]
     if len(timed) == len(reads):
-        results["iso_edge_ps"] = max(read["iso_edge_ps"] for read in timed)
         results["iso_at_se_pct"] = 100 * min(read["iso_at_se"] for read in timed)
-        results["replica_lead_ps"] = min(read["lead_ps"] for read in timed)
-        results["wl_after_iso_ps"] = min(read["wl_after_iso_ps"] for read in timed)
+        traced = [read for read in timed if not math.isnan(read["lead_ps"])]
+        if traced:
+            results["iso_edge_ps"] = max(read["iso_edge_ps"] for read in traced)
+            results["replica_lead_ps"] = min(read["lead_ps"] for read in traced)
+            results["wl_after_iso_ps"] = min(read["wl_after_iso_ps"] for read in traced)
 
     if first is not None:
         chosen = min(first + GUARD, max(CODES))

@@ -14,8 +14,8 @@ xpull mid vdd foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 p
 * switch on while the bit is set, both halves so the capacitor follows x to the trip point
 xswp x c_b k vdd sky130_fd_pr__pfet_01v8 w={0.69*units} l=0.15 ad={0.2*units} as={0.2*units} pd={1.38*units+0.58} ps={1.38*units+0.58}
 xswn x c k vss sky130_fd_pr__nfet_01v8 w={0.58*units} l=0.15 ad={0.17*units} as={0.17*units} pd={1.16*units+0.58} ps={1.16*units+0.58}
-* gate capacitor, about 4.7 fF a unit: one code step of about 45 mV
-xcap vss k vss vss sky130_fd_pr__nfet_01v8 w={1.15*units} l=0.5 ad={0.33*units} as={0.33*units} pd={2.3*units+0.58} ps={2.3*units+0.58}
+* gate capacitor, about 5.4 fF a unit: the step that holds 60 mV two codes above the first pass
+xcap vss k vss vss sky130_fd_pr__nfet_01v8 w={1.32*units} l=0.5 ad={0.38*units} as={0.38*units} pd={2.64*units+0.58} ps={2.64*units+0.58}
 .ends se_delay_bit
 
 .subckt se_delay wl_early rd c0 c1 c2 c3 iso se sensed vdd vss
@@ -74,8 +74,8 @@ xs2_hold s2 iso vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xsensed s2 sensed vdd vss se_delay_inv wn=2 wp=6
 
 * iso driver: high while rd is low, falls as a read starts, rises at the sense moment
-* 28 um into 32 isolation gates of 4 um and 60 um of line, folded so the drain is shared
-xiso_ps iso s2 vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=4.2 as=4.2 pd=28.58 ps=28.58
+* 16 um into 32 isolation gates of 2 um and 60 um of line, folded so the drain is shared
+xiso_ps iso s2 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=2.4 as=2.4 pd=16.58 ps=16.58
 xiso_pr iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * stack: iso open before the word line rises at ff_hot
 xiso_nr iso rd iso_s vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=1.8 as=1.8 pd=12.29 ps=12.29

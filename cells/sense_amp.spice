@@ -2,11 +2,12 @@
 .subckt sense_amp bl blb se iso pre_b q qb vdd vss
 
 * isolation pair on the global iso line, open while iso is low
-* 4 um in two fingers around a shared latch-side drain. 8 um holds 88 % of the bitline
-* split at sf_cold against 79 % here, but puts 0.36 pJ more on the iso line every read,
-* which the read energy limit cannot carry.
-xisol bl iso latch vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
-xisor blb iso latch_b vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=0.58 pd=8.58 ps=4.29
+* 2 um in two fingers around a shared latch-side source. A wider pair lets the latch
+* follow its bitline more closely at sf_cold (79 % at 4 um, 88 % at 8 um), but each
+* doubling puts about 0.35 pJ more on the iso line every read, more than the read energy
+* limit leaves.
+xisol bl iso latch vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xisor blb iso latch_b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * cross-coupled pull-downs, two fingers each
 * 1 um2 each for matching; 2.8/0.36 puts less drain on the latch nodes than 4/0.25

@@ -96,6 +96,32 @@ def test_read_with_no_edge_leaves_its_figures_out():
     assert figures["first_pass_code"] == 3
 
 
+def test_word_line_timing_of_short_codes_may_be_nan():
+    # codes 0 and 1 dropped the far word line before it reached half the supply: their
+    # splits still count, their timing does not
+    code, figures = run("se_codes_untraced.log", "--vdd", "1.8")
+    assert code == 0
+    assert figures["code0_split_mv"] == pytest.approx(0, abs=0.1)
+    assert figures["split_c1_mv"] == pytest.approx(5, abs=0.1)
+    assert figures["iso_edge_ps"] == pytest.approx(32.0, abs=0.05)
+    assert figures["replica_lead_ps"] == pytest.approx(142.5, abs=0.05)
+    assert figures["wl_after_iso_ps"] == pytest.approx(189.0, abs=0.05)
+
+
+def test_nan_outside_word_line_timing_fails(tmp_path):
+    lines = open(os.path.join(CASES, "se_codes_known.log")).read().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if fields[:3] == ["se_read", "1", "2"]:
+            fields[3] = "nan"
+            lines[index] = " ".join(fields)
+    log = tmp_path / "latch_nan.log"
+    log.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sys.executable, SCRIPT, str(log), "--vdd", "1.8"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "latch not finite" in result.stderr
+
+
 @pytest.mark.parametrize("case", ["se_codes_missing.log", "se_codes_garbled.log", "se_codes_absent.log"])
 def test_bad_log_fails(case):
     code, figures = run(case, "--vdd", "1.8")
