@@ -52,6 +52,7 @@ MCON_SIZE = 0.17
 M1_MCON = 0.03
 M1_MCON_END = 0.06
 M1_SPACE = 0.14
+M1_WIDTH = 0.14
 VIA_SIZE = 0.15
 M1_VIA = 0.055
 M1_VIA_END = 0.085
@@ -75,7 +76,6 @@ IMPLANT_W = 0.38
 TAP_HALF = LICON_SIZE / 2 + DIFF_LICON + GRID
 RAIL_HALF = VIA2_SIZE / 2 + M2_VIA2
 STRAP_HALF = VIA2_SIZE / 2 + M3_VIA2
-TRACKS = 4
 
 # shapes that run on into the flipped neighbour, so that a cell alone is still legal
 NWELL_OVERLAP = LICON_SIZE / 2 + TAP_LICON_END + NWELL_PDIFF
@@ -173,16 +173,20 @@ class Drawing:
         wide = LI_LICON_END if along_x else 0
         self.rect(LI1, x - half - wide, y - half - (LI_LICON_END - wide), x + half + wide, y + half + (LI_LICON_END - wide))
 
+    def via2(self, x, y):
+        """second via with its met2 and met3 landings"""
+        half = VIA2_SIZE / 2
+        self.rect(VIA2, x - half, y - half, x + half, y + half)
+        self.rect(MET2, x - half - M2_VIA2_END, y - half - M2_VIA2, x + half + M2_VIA2_END, y + half + M2_VIA2)
+        self.rect(MET3, x - half - M3_VIA2, y - half - M3_VIA2_END, x + half + M3_VIA2, y + half + M3_VIA2_END)
+
     def up(self, x, y, along_x=True, to=MET2):
         """mcon, and to met2 or met3 the vias above it with their landings"""
         self.mcon(x, y)
         if to in (MET2, MET3):
             self.via(x, y, along_x)
         if to == MET3:
-            self.rect(VIA2, x - VIA2_SIZE / 2, y - VIA2_SIZE / 2, x + VIA2_SIZE / 2, y + VIA2_SIZE / 2)
-            half = VIA2_SIZE / 2
-            self.rect(MET2, x - half - M2_VIA2_END, y - half - M2_VIA2, x + half + M2_VIA2_END, y + half + M2_VIA2)
-            self.rect(MET3, x - half - M3_VIA2, y - half - M3_VIA2_END, x + half + M3_VIA2, y + half + M3_VIA2_END)
+            self.via2(x, y)
 
     def line(self, layer, x, y0, y1, width=MCON_SIZE + 2 * M1_MCON):
         """a vertical wire of a met1 line's width"""
@@ -201,7 +205,7 @@ class Row:
     """a horizontal diffusion strip with vertical gates; nets name the nodes around the gates,
     None for an uncontacted node between two gates"""
 
-    def __init__(self, draw, x0, y0, nets, gates, implant, stretch=None):
+    def __init__(self, draw, x0, y0, nets, gates, implant):
         self.y0 = y0
         self.gates = []
         self.nodes = []
@@ -217,7 +221,7 @@ class Row:
                 span = LICON_SIZE + 2 * LICON_GATE
             if len(set(widths)) > 1:
                 span = max(span, DIFF_EXTENSION + POLY_DIFF_SPACE)
-            span = math.ceil(round(span / (2 * GRID), 6)) * 2 * GRID + (stretch or {}).get(index, 0)
+            span = math.ceil(round(span / (2 * GRID), 6)) * 2 * GRID
             self.nodes.append([net, x, x + span, min(widths)])
             x += span
             if index < len(gates):
@@ -405,10 +409,10 @@ def bitcell():
         draw.via(centre, y, along_x=False)
         draw.rail(y, 0, width)
 
-    # vertical supply straps on met3 join the rails of every row
-    tracks = [(i + 0.5) * width / TRACKS for i in range(TRACKS)]
-    if width / TRACKS - 2 * STRAP_HALF < M3_SPACE:
-        raise ValueError(f"{TRACKS} met3 tracks do not fit a {width:.3f} um column")
+    # vertical supply straps on met3 join the rails of every row; the middle is kept for pre_b and d
+    tracks = (width / 8, width - width / 8)
+    if width / 2 - width / 8 - 2 * STRAP_HALF < M3_SPACE:
+        raise ValueError(f"no met3 track in the middle of a {width:.3f} um column")
     draw.strap(tracks[0], 0, height, [0, tap_y])
     draw.strap(tracks[-1], 0, height, [height])
 
@@ -480,150 +484,30 @@ def precharge(draw, cell, base):
     return top
 
 
-def tie(draw, x, y0, y1, along_x=True, to=MET2):
-    """li from an li bar at x (spanning y0) to a contact stack at y1"""
-    half = LICON_SIZE / 2 + (LI_LICON_END if along_x else 0)
-    draw.rect(LI1, x - half, min(y0, y1 - MCON_SIZE / 2), x + half, max(y0, y1 + MCON_SIZE / 2))
-    draw.up(x, y1, along_x, to)
-
-
 def foot(draw, cell):
-    """write driver, data inverter and sense amplifier below the array, whose bottom boundary (vss) is at 0"""
+    """write driver, data inverter and sense amplifier below the array, whose bottom boundary (vss) is
+    at 0; returns the column's bottom edge"""
     width = cell.width
     middle = width / 2
     bl_x, blb_x = cell.bitlines
-    vss_track, pre_track, data_track, vdd_track = cell.tracks
-    rails = {"vss": [0], "vdd": [], "pre_b": []}
     write = devices("write_driver")
     sense = devices("sense_amp")
+    rails = {"vss": [0], "vdd": []}
+    tap_holes = {NSDM: [], PSDM: []}
+    own_p = LICON_SIZE / 2 + PC_PDIFF_SPACE
+    own_n = LICON_SIZE / 2 + PC_DIFF_SPACE
+    clear = LICON_SIZE / 2 + POLY_LICON + POLY_SPACE + POLY_ENDCAP
+    rail_gap = RAIL_HALF + M2_SPACE + VIA_SIZE / 2 + M2_VIA_END
+    line_half = MCON_SIZE / 2 + M1_MCON
+    pad_half = LICON_SIZE / 2 + POLY_LICON_END
 
     def rail(net, y):
         draw.rail(y, 0, width)
         rails.setdefault(net, []).append(y)
 
     def bar(x0, x1, y):
-        """a horizontal poly bar that carries a contact at y"""
         half = LICON_SIZE / 2 + POLY_LICON
         draw.rect(POLY, x0, y - half, x1, y + half)
-
-    # write driver: two nmos strips, bitline at each outer end, vss in the middle
-    drive_w, drive_l = write["xdatal"]
-    enable_w, enable_l = write["xenl"]
-    top = snap(cell.strip_y - 2 * POLY_ENDCAP - POLY_SPACE)
-    y = top - max(drive_w, enable_w)
-    left_gates = [("d_b", drive_w, drive_l), ("wen", enable_w, enable_l)]
-    right_gates = [("wen", enable_w, enable_l), ("d", drive_w, drive_l)]
-    span = Row(Drawing("scratch"), 0, 0, ["vss", None, "blb"], right_gates, None).x1
-    left = Row(draw, DIFF_SPACE / 2, y, ["bl", None, "vss"], left_gates, None)
-    right = Row(draw, width - DIFF_SPACE / 2 - span, y, ["vss", None, "blb"], right_gates, None)
-    for row, index, line_x in ((left, 0, bl_x), (right, 2, blb_x)):
-        x, low, high = row.node(index)
-        contact_y = high - LI_LICON_END - LICON_SIZE / 2
-        draw.rect(LI1, min(x, line_x) - LICON_SIZE / 2, contact_y - LICON_SIZE / 2,
-                  max(x, line_x) + LICON_SIZE / 2, contact_y + LICON_SIZE / 2)
-        draw.mcon(line_x, contact_y)
-    # sources join the li bar of the first row's own vss contact
-    for row, index in ((left, 2), (right, 0)):
-        x, low, high = row.node(index)
-        draw.rect(LI1, min(x, middle) - LICON_SIZE / 2, low, max(x, middle) + LICON_SIZE / 2, 0)
-    strip_bottom = y
-
-    # write enable: a poly bar joins the two enable gates below the strips
-    wen_y = snap(strip_bottom - PC_DIFF_SPACE - LICON_SIZE / 2)
-    enable_x0, enable_x1 = left.gate(1)[0], right.gate(0)[1]
-    bar(enable_x0, enable_x1, wen_y)
-    for gx0, gx1 in (left.gate(1), right.gate(0)):
-        draw.rect(POLY, gx0, wen_y, gx1, strip_bottom)
-    wen_x = data_track
-    draw.gate_contact(wen_x, wen_y)
-    draw.up(wen_x, wen_y)
-    rail("wen", wen_y)
-    draw.wen_y = wen_y
-
-    # data: the right drive gate runs down to a bar that is the inverter's gate, met3 lands on it
-    inverter_n = write["xinvn"]
-    inverter_p = write["xinvp"]
-    data_y = snap(wen_y - 2 * (LICON_SIZE / 2 + POLY_LICON) - POLY_SPACE)
-    inverter_x0 = snap(left.gate(1)[0])
-    inverter_span = Row(Drawing("scratch"), 0, 0, ["d_b", "vss"], [("d",) + inverter_n], None)
-    gate_x0 = inverter_x0 + inverter_span.gates[0][0]
-    gate_x1 = gate_x0 + inverter_n[1]
-    data_x1 = right.gate(1)[1]
-    bar(gate_x0, data_x1, data_y)
-    draw.rect(POLY, right.gate(1)[0], data_y, data_x1, strip_bottom)
-    draw.gate_contact(data_track, data_y)
-    draw.rect(NPC, data_track - LICON_SIZE / 2 - NPC_LICON, data_y, data_track + LICON_SIZE / 2 + NPC_LICON, wen_y)
-    draw.up(data_track, data_y, to=MET3)
-    draw.data_y = data_y
-
-    # inverter, nmos under the data bar and pmos in the well below
-    n_top = data_y - LICON_SIZE / 2 - POLY_LICON - POLY_DIFF_SPACE
-    n_row = Row(draw, inverter_x0, n_top - inverter_n[0], ["d_b", "vss"], [("d",) + inverter_n], None)
-    draw.rect(POLY, gate_x0, n_top, gate_x1, data_y)
-    draw.rect(NSDM, 0, n_row.y0 - IMPLANT, width, 0)
-    well_top = n_row.y0 - NWELL_NDIFF_SPACE
-    p_top = well_top - NWELL_PDIFF
-    p_row = Row(draw, inverter_x0, p_top - inverter_p[0], ["d_b", "vdd"], [("d",) + inverter_p], None)
-    draw.rect(POLY, gate_x0, p_top, gate_x1, n_row.y0)
-
-    # inverter output to the left drive gate, through a contact beside the nmos
-    drive_x0, drive_x1 = left.gate(0)
-    out_y = snap(n_row.y0 + inverter_n[0] / 2)
-    contact_x = snap(min((drive_x0 + drive_x1) / 2, inverter_x0 - PC_DIFF_SPACE - LICON_SIZE / 2))
-    draw.rect(POLY, drive_x0, out_y, drive_x1, strip_bottom)
-    bar(min(contact_x - LICON_SIZE / 2 - POLY_LICON, drive_x0), drive_x1, out_y)
-    draw.gate_contact(contact_x, out_y)
-    out_node = n_row.node(0)
-    p_node = p_row.node(0)
-    draw.rect(LI1, contact_x - LICON_SIZE / 2, out_y - LICON_SIZE / 2, out_node[0] + LICON_SIZE / 2, out_y + LICON_SIZE / 2)
-    draw.rect(LI1, out_node[0] - LICON_SIZE / 2, p_node[1], out_node[0] + LICON_SIZE / 2, out_node[2])
-
-    # inverter ground up to the write driver's, beside the enable contact
-    ground = n_row.node(1)
-    write_ground = left.node(2)
-    draw.rect(LI1, ground[0] - LICON_SIZE / 2, ground[1], ground[0] + LICON_SIZE / 2, write_ground[2])
-    draw.rect(LI1, write_ground[0] - LICON_SIZE / 2, write_ground[2] - LICON_SIZE, ground[0] + LICON_SIZE / 2, write_ground[2])
-
-    # inverter supply on a rail of its own
-    x, low, high = p_row.node(1)
-    supply_y = snap((low + high) / 2)
-    draw.up(x, supply_y, along_x=False)
-    rail("vdd", supply_y)
-
-    draw.foot_rails = rails
-    return sense_amp(draw, cell, sense, rails, rail, bar, p_row, well_top)
-
-
-def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
-    """the sense amplifier below the data inverter; returns the column's bottom edge"""
-    width = cell.width
-    middle = width / 2
-    bl_x, blb_x = cell.bitlines
-    vss_track, pre_track, data_track, vdd_track = cell.tracks
-    latch_x = snap(middle - 0.56)
-    latch_b_x = width - latch_x
-    own_p = LICON_SIZE / 2 + PC_PDIFF_SPACE
-    own_n = LICON_SIZE / 2 + PC_DIFF_SPACE
-    clear = LICON_SIZE / 2 + POLY_LICON + POLY_SPACE + POLY_ENDCAP
-    rail_gap = RAIL_HALF + M2_SPACE + VIA_SIZE / 2 + M2_VIA_END
-    tap_holes = {NSDM: [], PSDM: []}
-
-    def centred(nets, gates, top):
-        span = Row(Drawing("scratch"), 0, 0, nets, gates, None).x1
-        height = max(gate[1] for gate in gates)
-        return Row(draw, snap(middle - span / 2), snap(top - height), nets, gates, None)
-
-    def mirrored(nets, gates, right_sizes, top, x0=DIFF_SPACE / 2, stretch=None):
-        """a row on the left and its mirror on the right, whose devices take their own sizes"""
-        height = max(gate[1] for gate in gates)
-        left = Row(draw, x0, snap(top - height), nets, gates, None, stretch)
-        flipped = [({"latch": "latch_b", "mid": "mid_b"}.get(net, net),) + size
-                   for (net, _w, _l), size in zip(reversed(gates), reversed(right_sizes))]
-        names = [{"bl": "blb", "latch": "latch_b", "q": "qb", "mid": "mid_b"}.get(net, net) for net in reversed(nets)]
-        flipped_stretch = {len(nets) - 1 - i: extra for i, extra in (stretch or {}).items()}
-        span = Row(Drawing("scratch"), 0, 0, names, flipped, None, flipped_stretch).x1
-        right = Row(draw, width - x0 - span, snap(top - height), names, flipped, None, flipped_stretch)
-        return left, right
 
     def li_h(x0, x1, y):
         draw.rect(LI1, min(x0, x1) - LICON_SIZE / 2, y - LICON_SIZE / 2, max(x0, x1) + LICON_SIZE / 2, y + LICON_SIZE / 2)
@@ -635,12 +519,21 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
         li_h(node[0], line_x, y)
         draw.mcon(line_x, y)
 
-    def edge_taps(y, implant):
-        half = LICON_SIZE / 2 + TAP_LICON_END + IMPLANT
-        for x in (0, width):
-            draw.tap(x, y, implant)
-            draw.via(x, y, along_x=False)
-            tap_holes[implant].append((x - TAP_HALF - IMPLANT, y - half, x + TAP_HALF + IMPLANT, y + half))
+    def centred(nets, gates, top):
+        span = Row(Drawing("scratch"), 0, 0, nets, gates, None).x1
+        height = max(gate[1] for gate in gates)
+        return Row(draw, snap(middle - span / 2), snap(top - height), nets, gates, None)
+
+    def mirrored(nets, gates, right_sizes, top, x0=DIFF_SPACE / 2):
+        """a row on the left and its mirror on the right, whose devices take their own sizes"""
+        swap = {"bl": "blb", "latch": "latch_b", "q": "qb", "mid": "mid_b", "d_b": "d"}
+        height = max(gate[1] for gate in gates)
+        left = Row(draw, x0, snap(top - height), nets, gates, None)
+        flipped = [(swap.get(net, net),) + size for (net, _w, _l), size in zip(reversed(gates), reversed(right_sizes))]
+        names = [swap.get(net, net) for net in reversed(nets)]
+        span = Row(Drawing("scratch"), 0, 0, names, flipped, None).x1
+        right = Row(draw, width - x0 - span, snap(top - height), names, flipped, None)
+        return left, right
 
     def gate_bar(row, indices, y, to_x=None):
         """a bar at y joining the gates of row at indices, with a contact at to_x"""
@@ -652,127 +545,229 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
             gx0, gx1 = row.gate(i)
             draw.rect(POLY, gx0, min(y, row.y0), gx1, max(y, row.top if y > row.top else row.y0))
 
-    # isolation pair, one device each side, bitline at the outer end
-    iso_w, iso_l = sense["xisol"]
-    # the bitline end is stretched so that its li and the latch node's clear each other
-    iso_left, iso_right = mirrored(["bl", "latch"], [("iso", iso_w, iso_l)], [sense["xisor"]],
-                                   snap(above.y0 - DIFF_SPACE), stretch={0: 0.04})
-    for row, index, line_x in ((iso_left, 0, bl_x), (iso_right, 1, blb_x)):
+    def dummies(row, length):
+        first_x, last_x = row.nodes[0][1], row.x1
+        for x0, x1 in ((first_x - POLY_DIFF_SPACE - length, first_x - POLY_DIFF_SPACE),
+                       (last_x + POLY_DIFF_SPACE, last_x + POLY_DIFF_SPACE + length)):
+            draw.rect(POLY, x0, row.y0 - POLY_ENDCAP, x1, row.top + POLY_ENDCAP)
+
+    def edge_taps(y, implant):
+        half = LICON_SIZE / 2 + TAP_LICON_END + IMPLANT
+        for x in (0, width):
+            draw.tap(x, y, implant)
+            draw.via(x, y, along_x=False)
+            tap_holes[implant].append((x - TAP_HALF - IMPLANT, y - half, x + TAP_HALF + IMPLANT, y + half))
+
+    # write driver: two nmos strips, bitline at each outer end, vss in the middle
+    top = snap(cell.strip_y - 2 * POLY_ENDCAP - POLY_SPACE)
+    # strips pushed together, so that the outer gate legs stay clear of the bitlines
+    driver = [("d_b",) + write["xdatal"], ("wen",) + write["xenl"]]
+    span = Row(Drawing("scratch"), 0, 0, ["bl", None, "vss"], driver, None).x1
+    x0 = math.floor(round((middle - DIFF_SPACE / 2 - span) / GRID, 6)) * GRID
+    left, right = mirrored(["bl", None, "vss"], driver, [write["xdatar"], write["xenr"]], top, x0)
+    strip_bottom = left.y0
+    for row, index, line_x in ((left, 0, bl_x), (right, 2, blb_x)):
         node = row.node(index)
         to_line(node, line_x, node[2] - LI_LICON_END - LICON_SIZE / 2)
-    draw.bitline_end = iso_left.node(0)[2] - LI_LICON_END - LICON_SIZE - M1_MCON_END
+    for row, index in ((left, 2), (right, 0)):
+        x, low, high = row.node(index)
+        draw.rect(LI1, min(x, middle) - LICON_SIZE / 2, low, max(x, middle) + LICON_SIZE / 2, 0)
+
+    # write enable: a poly bar under the inner gates, contact in the middle
+    wen_y = snap(strip_bottom - PC_DIFF_SPACE - LICON_SIZE / 2)
+    gate_bar(left, [1], wen_y)
+    gate_bar(right, [0], wen_y)
+    bar(left.gate(1)[0], right.gate(0)[1], wen_y)
+    draw.gate_contact(middle, wen_y)
+    draw.up(middle, wen_y)
+    rail("wen", wen_y)
+    draw.wen_y = wen_y
+
+    # data bars: d from the middle to the right gate, d_b from the left gate
+    data_y = snap(wen_y - 2 * (LICON_SIZE / 2 + POLY_LICON) - POLY_SPACE)
+    gate_bar(left, [0], data_y)
+    gate_bar(right, [1], data_y)
+    bar(middle - pad_half, right.gate(1)[1], data_y)
+    data_b_x = snap(middle - 2 * pad_half - POLY_SPACE)
+    bar(left.gate(0)[0], data_b_x + pad_half, data_y)
+    for x in (middle, data_b_x):
+        draw.poly_contact(x, data_y)
+        li_v(x, data_y - LICON_SIZE / 2 - LI_LICON_END, data_y + LICON_SIZE / 2 + LI_LICON_END)
+    draw.mcon(middle, data_y)
+    npc_half = LICON_SIZE / 2 + NPC_LICON
+    draw.rect(NPC, data_b_x - npc_half, data_y - npc_half, middle + npc_half, wen_y + npc_half)
+    draw.rect(MET1, middle - line_half, data_y - MCON_SIZE / 2 - M1_MCON_END, middle + line_half,
+              data_y + MCON_SIZE / 2 + M1_MCON_END)
+
+    # inverter right of the middle, its nmos low enough for the output li to pass under the d contact
+    inverter_n, inverter_p = write["xinvn"], write["xinvp"]
+    ground_x = middle + LICON_SIZE / 2 + LI_LICON_END + LI_SPACE + LICON_SIZE / 2
+    probe = Row(Drawing("scratch"), 0, 0, ["d_b", "vss"], [("d",) + inverter_n], None)
+    inverter_x0 = snap(ground_x - probe.node(1)[0])
+    n_top = snap(min(data_y - LICON_SIZE / 2 - POLY_LICON - POLY_DIFF_SPACE,
+                     data_y - 2 * (LICON_SIZE / 2 + LI_LICON_END) - LI_SPACE + inverter_n[0] / 2))
+    n_row = Row(draw, inverter_x0, n_top - inverter_n[0], ["d_b", "vss"], [("d",) + inverter_n], None)
+    gate_x0, gate_x1 = n_row.gate(0)
+    draw.rect(POLY, gate_x0, n_top, gate_x1, data_y)
+    draw.rect(NSDM, 0, n_row.y0 - IMPLANT, width, 0)
+    well_top = n_row.y0 - NWELL_NDIFF_SPACE
+    p_top = well_top - NWELL_PDIFF
+    p_row = Row(draw, inverter_x0, p_top - inverter_p[0], ["d_b", "vdd"], [("d",) + inverter_p], None)
+    draw.rect(POLY, gate_x0, p_top, gate_x1, n_row.y0)
+
+    # inverter output to the d_b bar, ground up to the write driver's
+    out_n, out_p = n_row.node(0), p_row.node(0)
+    out_y = (out_n[1] + out_n[2]) / 2
+    li_v(out_n[0], out_p[1], out_n[2])
+    li_h(data_b_x, out_n[0], out_y)
+    li_v(data_b_x, out_y, data_y)
+    ground = n_row.node(1)
+    write_ground = right.node(0)
+    li_v(ground[0], ground[1], write_ground[1] + LICON_SIZE)
+    li_h(write_ground[0], ground[0], write_ground[1] + LICON_SIZE / 2)
+
+    # inverter supply on a rail of its own
+    x, low, high = p_row.node(1)
+    supply_y = snap((low + high) / 2)
+    draw.up(x, supply_y, along_x=False)
+    rail("vdd", supply_y)
+
+    # isolation pair: two fingers a side, bitline ends joined on li above the row
+    iso = sense["xisol"]
+    iso_b = sense["xisor"]
+    fingers = [("iso", iso[0] / 2, iso[1])] * 2
+    probe = Row(Drawing("scratch"), 0, 0, ["bl", "latch", "bl"], fingers, None)
+    bridge = probe.node(1)[2] + LI_SPACE + LICON_SIZE / 2
+    inverter_low = min(p_row.node(0)[1], p_row.node(1)[1])
+    iso_top = snap(min(inverter_low - LI_SPACE - LICON_SIZE / 2 - bridge + probe.top, p_row.y0 - DIFF_SPACE))
+    iso_left, iso_right = mirrored(["bl", "latch", "bl"], fingers, [(iso_b[0] / 2, iso_b[1])] * 2, iso_top)
+    bridge_y = snap(iso_left.y0 + bridge)
+    for row, line_x in ((iso_left, bl_x), (iso_right, blb_x)):
+        for index in (0, 2):
+            x, low, high = row.node(index)
+            li_v(x, high, bridge_y)
+        li_h(row.node(0)[0], row.node(2)[0], bridge_y)
+        draw.mcon(line_x, bridge_y)
+    draw.bitline_end = bridge_y - MCON_SIZE / 2 - M1_MCON_END
+    latch_x, latch_b_x = iso_left.node(1)[0], iso_right.node(1)[0]
+    turn = snap(iso_left.y0 + DIFF_LICON + LICON_SIZE / 2)
+    for line_x in (latch_x, latch_b_x):
+        draw.mcon(line_x, turn)
+    lines_top = turn + MCON_SIZE / 2 + M1_MCON_END
+
+    # gate contacts each side, between the latch line and d
+    side_x = snap((latch_x + line_half + middle - M1_WIDTH / 2) / 2)
+
+    def sides(y):
+        for x in (side_x, width - side_x):
+            draw.gate_contact(x, y)
+            draw.up(x, y, along_x=False)
+
     iso_y = snap(iso_left.y0 - own_p)
-    bar(iso_left.gate(0)[0], iso_right.gate(0)[1], iso_y)
     for row in (iso_left, iso_right):
-        draw.rect(POLY, row.gate(0)[0], iso_y, row.gate(0)[1], row.y0)
-    draw.gate_contact(middle, iso_y)
-    draw.up(middle, iso_y)
+        gate_bar(row, [0, 1], iso_y)
+    bar(iso_left.gate(0)[0], iso_right.gate(1)[1], iso_y)
+    sides(iso_y)
     rail("iso", iso_y)
     draw.iso_y = iso_y
 
-    # latch nodes leave the isolation devices at the bottom of the rows for the two latch lines
-    turn = snap(iso_left.y0 + DIFF_LICON + LICON_SIZE / 2)
-    for row, index, line_x in ((iso_left, 1, latch_x), (iso_right, 0, latch_b_x)):
-        to_line(row.node(index), line_x, turn)
-    lines_top = turn + MCON_SIZE / 2 + M1_MCON_END
-
-    # latch precharge, met1 stubs to its latch nodes, pre_b bar below it
-    pre_w, pre_l = sense["xprel"]
-    eq_w, eq_l = sense["xeq"]
-    pre = centred(["vdd", "latch", "latch_b", "vdd"], [("pre_b", pre_w, pre_l), ("pre_b", eq_w, eq_l), ("pre_b",) + sense["xprer"]],
-                  snap(iso_y - clear))
-    for index, line_x in ((1, latch_x), (2, latch_b_x)):
-        x, low, high = pre.node(index)
-        y = (low + high) / 2
-        draw.mcon(x, y)
-        half = MCON_SIZE / 2 + M1_MCON
-        draw.rect(MET1, min(x, line_x) - half, y - half - M1_MCON_END + M1_MCON, max(x, line_x) + half, y + half + M1_MCON_END - M1_MCON)
-    pre_y = snap(pre.y0 - own_p)
-    gate_bar(pre, [0, 1, 2], pre_y)
-    draw.gate_contact(middle, pre_y)
-    draw.up(middle, pre_y)
+    # latch precharge, vdd at the outer ends
+    pre_left, pre_right = mirrored(["vdd", "latch"], [("pre_b",) + sense["xprel"]], [sense["xprer"]], snap(iso_y - clear))
+    for row, index, line_x in ((pre_left, 1, latch_x), (pre_right, 0, latch_b_x)):
+        node = row.node(index)
+        to_line(node, line_x, (node[1] + node[2]) / 2)
+    pre_y = snap(pre_left.y0 - own_p)
+    for row in (pre_left, pre_right):
+        gate_bar(row, [0], pre_y)
+    bar(pre_left.gate(0)[0], pre_right.gate(0)[1], pre_y)
+    sides(pre_y)
     rail("pre_b", pre_y)
-    draw.rect(VIA2, pre_track - VIA2_SIZE / 2, pre_y - VIA2_SIZE / 2, pre_track + VIA2_SIZE / 2, pre_y + VIA2_SIZE / 2)
     draw.sense_pre_y = pre_y
 
-    # vdd rail with well taps on the column edges; the precharge sources reach them on li
-    vdd_y = snap(pre_y - rail_gap)
+    # vdd rail, edge taps and li across
+    vdd_y = snap(pre_y - 2 * (VIA_SIZE / 2 + M1_VIA_END) - M1_SPACE)
     edge_taps(vdd_y, NSDM)
     rail("vdd", vdd_y)
-    for index, edge in ((0, 0), (3, width)):
-        x, low, high = pre.node(index)
+    li_h(0, width, vdd_y)
+    for row, index in ((pre_left, 0), (pre_right, 1)):
+        x, low, high = row.node(index)
         li_v(x, low, vdd_y)
-        li_h(x, edge, vdd_y)
 
-    # a cross-coupled pair in two rows, each the mirror of the other, for a common centroid
-    def pair(first, second, centre_net, above_y, dummy, shared_below=None):
-        (wa, la), (wb, lb) = first, second
-        upper = centred(["latch", centre_net, "latch_b"], [("latch_b", wa, la), ("latch", wb, lb)], snap(above_y - clear))
-        mid_y = snap(upper.y0 - clear)
-        lower = centred(["latch_b", centre_net, "latch"], [("latch", wb, lb), ("latch_b", wa, la)], snap(mid_y - clear))
-        below_y = shared_below if shared_below is not None else snap(lower.y0 - clear)
+    # d from met3 down to met1
+    draw.data_drop = snap(vdd_y - RAIL_HALF - M2_SPACE - VIA_SIZE / 2 - M2_VIA_END)
+    draw.via(middle, draw.data_drop, along_x=False)
+    draw.via2(middle, draw.data_drop)
+    draw.line(MET1, middle, draw.data_drop, data_y, width=M1_WIDTH)
 
-        # gates: the left upper and right lower devices to latch_b on bars outside, the other two on a bar between
-        gate_bar(upper, [0], above_y, latch_b_x)
-        gate_bar(upper, [1], mid_y, latch_x)
-        gate_bar(lower, [0], mid_y)
-        gate_bar(lower, [1], below_y, latch_b_x)
-        for x, y in ((latch_b_x, above_y), (latch_x, mid_y), (latch_b_x, below_y)):
-            draw.gate_contact(x, y)
-            draw.mcon(x, y)
+    # Each cross-coupled gate reaches the far latch line on a met2 jumper of its own, below the
+    # devices it serves. Bars of poly that cross over or under the row put one latch node nearer
+    # the pre_b and se lines than the other, which made the latch nodes split by 3 mV when pre_b
+    # rose.
+    def cross(x, y, line_x):
+        draw.gate_contact(x, y)
+        draw.up(x, y, along_x=False)
+        draw.via(line_x, y, along_x=False)
+        half = VIA_SIZE / 2 + M2_VIA
+        draw.rect(MET2, min(x, line_x) - half, y - half, max(x, line_x) + half, y + half)
 
-        # drains: into the line above them in the upper row; on li round the row in the lower
-        to_line(upper.node(0), latch_x, (upper.node(0)[1] + upper.node(0)[2]) / 2)
-        to_line(upper.node(2), latch_b_x, (upper.node(2)[1] + upper.node(2)[2]) / 2)
-        for node, y, line_x in ((lower.node(2), mid_y, latch_x), (lower.node(0), below_y, latch_b_x)):
-            li_v(node[0], node[1] if y < node[1] else node[2], y)
-            li_h(node[0], line_x, y)
+    jumper_gap = 2 * (VIA_SIZE / 2 + M1_VIA_END) + M2_SPACE
 
-        # dummy poly at the row ends, off the diffusion
-        for row in (upper, lower):
-            first_x, last_x = row.nodes[0][1], row.x1
-            for x0, x1 in ((first_x - POLY_DIFF_SPACE - dummy, first_x - POLY_DIFF_SPACE),
-                           (last_x + POLY_DIFF_SPACE, last_x + POLY_DIFF_SPACE + dummy)):
-                draw.rect(POLY, x0, row.y0 - POLY_ENDCAP, x1, row.top + POLY_ENDCAP)
-        return upper, lower, mid_y, below_y
-
-    # pull-up pair; its sources go up on met1 to the vdd rail above and to one between the rows
-    pul = sense["xpul"]
-    pur = sense["xpur"]
-    up_above = snap(vdd_y - RAIL_HALF - LI_SPACE - LICON_SIZE)
-    shared = None
-    upper = centred(["latch", "vdd", "latch_b"], [("latch_b", pul[0] / 2, pul[1]), ("latch", pur[0] / 2, pur[1])], snap(up_above - clear))
-    lower_y0 = snap(upper.y0 - 2 * clear - clear - pul[0] / 2)
-    shared = snap(lower_y0 - clear)
-    upper, lower, up_mid, _ = pair((pul[0] / 2, pul[1]), (pur[0] / 2, pur[1]), "vdd", up_above, pul[1], shared)
-    for row, y in ((upper, vdd_y), (lower, up_mid)):
-        x, low, high = row.node(1)
-        contact = (low + high) / 2
-        draw.mcon(x, contact)
-        draw.line(MET1, x, contact - MCON_SIZE / 2 - M1_MCON_END, y + VIA_SIZE / 2 + M1_VIA_END)
-        draw.via(x, y, along_x=False)
-    rail("vdd", up_mid)
-    well_bottom = snap(lower.y0 - NWELL_PDIFF)
+    # pull-ups in one row, dummies at the ends
+    ups = centred(["latch", "vdd", "latch_b"], [("latch_b",) + sense["xpul"], ("latch",) + sense["xpur"]],
+                  snap(vdd_y - LICON_SIZE / 2 - LI_SPACE - LICON_SIZE / 2))
+    for index, line_x in ((0, latch_x), (2, latch_b_x)):
+        node = ups.node(index)
+        to_line(node, line_x, (node[1] + node[2]) / 2)
+    x, low, high = ups.node(1)
+    li_v(x, high, vdd_y)
+    dummies(ups, sense["xpul"][1])
+    first_y = snap(ups.y0 - clear)
+    second_y = snap(first_y - jumper_gap)
+    for (gx0, gx1), y in ((ups.gate(0), first_y), (ups.gate(1), second_y)):
+        draw.rect(POLY, gx0, y, gx1, ups.y0)
+    cross(side_x, first_y, latch_b_x)
+    cross(width - side_x, second_y, latch_x)
+    well_bottom = snap(ups.y0 - NWELL_PDIFF)
     draw.rect(NWELL, -TAP_HALF - NWELL_PDIFF, well_bottom, width + TAP_HALF + NWELL_PDIFF, well_top)
-    draw.band(PSDM, 0, well_bottom, width, above.top + IMPLANT, tap_holes[NSDM])
+    draw.band(PSDM, 0, well_bottom, width, p_row.top + IMPLANT, tap_holes[NSDM])
 
-    # pull-down pair below the well, sharing the pull-ups' lower latch_b bar; tail on a met1 line
-    pdl = sense["xpdl"]
-    pdr = sense["xpdr"]
-    d_upper, d_lower, d_mid, d_below = pair((pdl[0] / 2, pdl[1]), (pdr[0] / 2, pdr[1]), "tail", shared, pdl[1])
-    if d_upper.top > well_bottom - NWELL_NDIFF_SPACE:
-        raise ValueError("pull-down pair too close to the well")
+    # pull-downs: two like rows sharing their gate lines, jumpers between them
+    pdl, pdr = sense["xpdl"], sense["xpdr"]
+    fingers = [("latch_b", pdl[0] / 2, pdl[1]), ("latch", pdr[0] / 2, pdr[1])]
+    upper = centred(["latch", "tail", "latch_b"], fingers,
+                    snap(min(second_y - clear, well_bottom - NWELL_NDIFF_SPACE)))
+    first_y = snap(upper.y0 - own_n)
+    second_y = snap(first_y - jumper_gap)
+    lower = centred(["latch", "tail", "latch_b"], fingers, snap(second_y - own_n))
+    for i in (0, 1):
+        draw.rect(POLY, upper.gate(i)[0], lower.top, upper.gate(i)[1], upper.y0)
+    cross(side_x, first_y, latch_b_x)
+    cross(width - side_x, second_y, latch_x)
+    for row in (upper, lower):
+        for index, line_x in ((0, latch_x), (2, latch_b_x)):
+            node = row.node(index)
+            to_line(node, line_x, (node[1] + node[2]) / 2)
+        dummies(row, pdl[1])
 
     # footer: two fingers, tail in the middle, se bar below, vss at the ends to the edge taps
     foot_w, foot_l = sense["xfoot"]
-    footer = centred(["vss", "tail", "vss"], [("se", foot_w / 2, foot_l), ("se", foot_w / 2, foot_l)], snap(d_below - clear))
+    footer = centred(["vss", "tail", "vss"], [("se", foot_w / 2, foot_l), ("se", foot_w / 2, foot_l)],
+                     snap(lower.y0 - 2 * POLY_ENDCAP - POLY_SPACE))
+
+    # A vss rail between the pull-downs and the footer screens the se rail from the jumpers; without
+    # it se reached the lower jumper's latch node 0.02 fF more than the other.
+    rail("vss", snap(lower.y0 - POLY_ENDCAP - POLY_SPACE / 2))
+
+    # tail line, narrow between its contacts
     tail_x = footer.node(1)[0]
     ends = []
-    for row in (d_upper, d_lower, footer):
+    for row in (upper, lower, footer):
         node = row.node(1)
-        draw.mcon(tail_x, (node[1] + node[2]) / 2)
-        ends.append((node[1] + node[2]) / 2)
-    draw.line(MET1, tail_x, min(ends) - MCON_SIZE / 2 - M1_MCON_END, max(ends) + MCON_SIZE / 2 + M1_MCON_END)
+        y = (node[1] + node[2]) / 2
+        draw.mcon(tail_x, y)
+        draw.rect(MET1, tail_x - line_half, y - MCON_SIZE / 2 - M1_MCON_END, tail_x + line_half, y + MCON_SIZE / 2 + M1_MCON_END)
+        ends.append(y)
+    draw.line(MET1, tail_x, min(ends), max(ends), width=M1_WIDTH)
     se_y = snap(footer.y0 - own_n)
     gate_bar(footer, [0, 1], se_y)
     draw.gate_contact(middle, se_y)
@@ -799,28 +794,28 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
     p_left, p_right = mirrored(["q", "vdd", "mid"], [("mid",) + first_p, ("latch",) + second_p],
                                [sense["xbufr2p"], sense["xbufr1p"]], snap(n_left.y0 - gap))
     contact_y = snap(n_left.y0 - PC_DIFF_SPACE - LICON_SIZE / 2)
-    latch_y = snap(n_top + own_n)
+    latch_y = snap(max(n_top + own_n, n_left.node(1)[2] + LI_SPACE + LICON_SIZE / 2 + LI_LICON_END))
     for n_row, p_row, out, inner, line_x in ((n_left, p_left, 0, 2, latch_x), (n_right, p_right, 2, 0, latch_b_x)):
         outer_gate = 0 if out == 0 else 1
         inner_gate = 1 - outer_gate
         for i in (0, 1):
             draw.rect(POLY, n_row.gate(i)[0], p_row.top, n_row.gate(i)[1], n_row.y0)
 
-        # input: the inner gate rises to a contact under the latch line
+        # input: the inner gate rises to a contact, li across to the latch line
         gx0, gx1 = n_row.gate(inner_gate)
         draw.rect(POLY, gx0, n_row.top, gx1, latch_y)
-        draw.gate_contact(line_x, latch_y, along_x=False)
-        draw.mcon(line_x, latch_y)
+        draw.gate_contact((gx0 + gx1) / 2, latch_y, along_x=False)
+        to_line(((gx0 + gx1) / 2,), line_x, latch_y)
 
         # first stage output to the second stage gate, in the gap between the rows
         gx0, gx1 = n_row.gate(outer_gate)
         x = (gx0 + gx1) / 2
-        draw.gate_contact(x, contact_y, along_x=False)
+        draw.poly_contact(x, contact_y, along_x=False)
         node_n, node_p = n_row.node(inner), p_row.node(inner)
         li_v(node_n[0], node_n[1], node_p[2])
-        li_h(x, node_n[0], contact_y)
+        li_h(x + (LI_LICON_END if node_n[0] < x else -LI_LICON_END), node_n[0], contact_y)
 
-        # output on a met1 line to the bottom edge
+        # output contacts for the met1 line to the bottom edge
         node_n, node_p = n_row.node(out), p_row.node(out)
         for node in (node_n, node_p):
             draw.mcon(node[0], (node[1] + node[2]) / 2)
@@ -851,13 +846,13 @@ def sense_amp(draw, cell, sense, rails, rail, bar, above, well_top):
     draw.band(PSDM, 0, p_left.y0 - IMPLANT, width, p_left.top + IMPLANT)
 
     # outputs: met1 lines from both rows to the bottom edge
-    for row_n, row_p, index, name in ((n_left, p_left, 0, "q"), (n_right, p_right, 2, "qb")):
+    for row_n, index, name in ((n_left, 0, "q"), (n_right, 2, "qb")):
         x = row_n.node(index)[0]
         top = (row_n.node(index)[1] + row_n.node(index)[2]) / 2 + MCON_SIZE / 2 + M1_MCON_END
         draw.line(MET1, x, bottom, top)
         draw.pin(MET1, name, x - 0.07, bottom, x + 0.07, bottom + 0.3)
-    draw.latch_lines = (latch_x, latch_b_x, lines_top)
-    return bottom, None
+    draw.foot_rails = rails
+    return bottom
 
 
 def column():
@@ -878,18 +873,21 @@ def column():
     draw.pin(MET2, "pre_b", cell.width / 2 - 0.6, draw.precharge_y - RAIL_HALF, cell.width / 2 - 0.2, draw.precharge_y + RAIL_HALF)
     draw.pin(MET2, "vdd", cell.width / 2 - 0.3, draw.vdd_top - RAIL_HALF, cell.width / 2 + 0.3, draw.vdd_top + RAIL_HALF)
     draw.pin(MET2, "vss", cell.width / 2 - 0.3, base - RAIL_HALF, cell.width / 2 + 0.3, base + RAIL_HALF)
-    bottom, _ = foot(draw, cell)
+    bottom = foot(draw, cell)
+    middle = cell.width / 2
     for x in cell.bitlines:
         draw.line(MET1, x, draw.bitline_end, 0)
+
+    # met3: supplies on the outer tracks, pre_b down the middle to the sense amplifier, d up the
+    # middle from the bottom edge to where it drops to met1
     draw.strap(cell.tracks[0], bottom, base, [base] + draw.foot_rails["vss"])
     draw.strap(cell.tracks[-1], bottom, top, [draw.vdd_top] + draw.foot_rails["vdd"])
-    draw.strap(cell.tracks[1], bottom, top, [draw.precharge_y])
-    draw.pin(MET2, "wen", cell.width / 2 - 0.6, draw.wen_y - RAIL_HALF, cell.width / 2 - 0.2, draw.wen_y + RAIL_HALF)
-    draw.rect(MET3, cell.tracks[2] - STRAP_HALF, bottom, cell.tracks[2] + STRAP_HALF, draw.data_y)
-    draw.pin(MET3, "d", cell.tracks[2] - 0.1, bottom, cell.tracks[2] + 0.1, bottom + 0.3)
-    draw.pin(MET2, "iso", cell.width / 2 - 0.6, draw.iso_y - RAIL_HALF, cell.width / 2 - 0.2, draw.iso_y + RAIL_HALF)
-    draw.pin(MET2, "se", cell.width / 2 - 0.6, draw.se_y - RAIL_HALF, cell.width / 2 - 0.2, draw.se_y + RAIL_HALF)
-    draw.cell_view = cell
+    draw.strap(middle, draw.sense_pre_y, draw.precharge_y, [draw.sense_pre_y, draw.precharge_y])
+    draw.rect(MET3, middle - STRAP_HALF, bottom, middle + STRAP_HALF, draw.data_drop)
+    draw.pin(MET3, "d", middle - 0.1, bottom, middle + 0.1, bottom + 0.3)
+    draw.pin(MET2, "wen", middle - 0.6, draw.wen_y - RAIL_HALF, middle - 0.2, draw.wen_y + RAIL_HALF)
+    draw.pin(MET2, "iso", middle - 0.6, draw.iso_y - RAIL_HALF, middle - 0.2, draw.iso_y + RAIL_HALF)
+    draw.pin(MET2, "se", middle - 0.6, draw.se_y - RAIL_HALF, middle - 0.2, draw.se_y + RAIL_HALF)
     return draw, cell
 
 
