@@ -153,3 +153,35 @@ the sense path was then rebuilt as the second revision of the plan describes.
      - CI runs 10 column_mc samples at ss_cold and ff_hot; 30 at every corner is ``make mismatch``. Searches use
        short transients. Macro runs start from their .ic states without an operating point (``uic``).
      - bench times and CPU-minutes in the README
+   * - R21
+     - A replica row with a lighter load than a row's cannot lead the far word line by the sense chain's four
+       gate delays while both start from wl_en: only a weaker row driver left room for it, and the far word
+       line then rose in 130 to 320 ps, so the first codes saw almost no split.
+     - high
+     - The replica row and the starved stage start from wl_early, two gates from the clock. The rows' wl_en
+       follows one inverter and a NOR later, plain gates like the sense chain, so the lead scales with it over
+       supply and temperature. ``sensed`` enters that NOR directly, so the word line still falls one gate
+       after the sense moment. This departs from the plan's rule of no delay in the word-line path.
+     - ``code_zero_split`` row at every corner; se_codes timing figures ``replica_lead_ps`` and
+       ``wl_after_iso_ps``
+   * - R22
+     - The isolation pair is a load on the iso line of every column. With 4 um pairs and a 28 um driver,
+       se_delay drew 0.37 pJ more a read than with 2 um pairs and a 16 um driver (far-column bench, tt,
+       2026-12-25), against a read energy limit of 6 pJ. With 2 um pairs the latch follows its bitline less
+       closely at the cold corners.
+     - high
+     - 2 um pairs on a 16 um driver. The read energy limit is the specification's, the follow figure the
+       project's own, so ``latch_follows_bitline`` stays open where it misses.
+     - ``read_energy`` row; ``latch_follows_bitline`` row (macro bench); column_energy bench
+   * - R23
+     - The split grows slowly over the first codes after the far cell starts to conduct, because the far word
+       line rises in 60 to 80 ps and iso closes in 80 to 110 ps at the far end. A code step small enough to
+       stay under 60 mV in the straight part leaves the first passing code plus two below 60 mV, and a drift
+       between the supply and temperature extremes moves the first passing code by one, which leaves one code
+       of guard.
+     - high
+     - The code step is sized for the guard: the calibrated split and the split after a drift are the rows
+       that protect a read. ``code_step_largest`` stays open. Steps of 30 to 60 mV from the first passing
+       code need word-line and iso edges near 20 ps, which at these loads would take drivers several times
+       wider, beyond the read energy limit.
+     - ``split_at_sense``, ``drift_split`` and ``code_step_largest`` rows

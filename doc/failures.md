@@ -92,3 +92,54 @@ ngspice stopped with "RHS invalid". Fix: linearize right after `tran`, before an
 
 **False gm/ID near zero gate voltage.** The solver's gmin (1e-12 S) sets a current floor of about 1 pA, which
 gave an nfet gm/ID of 2.6 1/V at vgs = 0. Fix: rows below 100 pA/um are dropped from the tables.
+
+## Second revision of the sense path
+
+The patches of the first cut's sense path listed under Sense timing are gone: the local enable chain, the
+series cut device gated by se, the four stages between se and the footer, the two stages on the clock input of
+the wl_en gate, and the built-in offset in the pull-down pair (the pull-ups now carry the imbalance). The
+entries below were met while the second revision was built.
+
+**The replica could not lead a sharp word line.** A replica row with a weaker NAND and driver than a row's led
+the far word line by the sense chain's four gate delays only when the rows' own drivers were weak too, which
+stretched the far word line's 10-90 % rise to 130 to 320 ps, and the first codes then saw almost no split.
+Fix: the replica row and the starved stage start from wl_early, and the rows' wl_en follows one inverter and a
+NOR later. sensed reaches that NOR directly, so the word line still falls one gate after the sense moment.
+
+**se pulsed as a read began.** A detector armed by rd alone saw iso still high for a moment after rd rose, and
+the se driver passed the pulse onto every footer. Fix: the detector is a NAND3 of iso, sensed and rd, so it is
+armed only after the sense chain has fired.
+
+**Footer against the latch precharge.** When se fell after pre_b at the end of a read, the footers pulled the
+latch nodes down through the opening precharge devices. Fix: rd, which falls first, drops se.
+
+**Crowbar in the first domino stage.** x recharges slowly through its code load at the end of a read, so the
+reset device of s1 fought a PMOS that x still held on. Fix: a second PMOS in series, gated by rd_b, cuts the
+pull-up before the reset.
+
+**iso never opened at ff_hot.** With 4 um isolation pairs the 12/12 um iso pull-down took the line only to 0.34 V
+before the sense chain fired at the shortest codes at ff_hot, so the bench found no opening edge. The pairs
+still conducted, but the read had no defined start. Fix: 2 um pairs, which halve the line's capacitance (see
+Isolation width in the sense amplifier's document).
+
+**A bench loop that lost 30 reads.** In se_codes, `continue` in the inner `foreach` of ngspice left both loops,
+so one read without an edge at ff_hot code 0 ended the run after two reads. Fix: the deck prints each read
+under an `if` and never uses `continue`. A read whose far word line was dropped before it reached half the
+supply keeps its split, and its word-line timing is printed as nan.
+
+**Calibration passed before any cell conducted.** In the first macro run with the drawn column (tt), the
+calibration chose code 3 with a latch split of 1.65 mV and 31 % of the bitline split. The precharge line
+coupled unequally into bl and blb in the drawn column, which left 3 to 5 mV between them before any cell
+conducted, and the early codes read that split. Fix: bl and blb see equal coupling from pre_b, iso, se, the data
+lines and the word lines in the layout.
+
+**An operating point of 150 s.** With 544 `.ic` nodes the macro's operating point spent about 150 s comparing
+node names. Fix: the transient starts from the `.ic` states with `uic`, which gave the same waveforms.
+
+**Options lost at reset.** `reset` restores the netlist's options, so a `trtol` set before it was lost in the
+search benches. Fix: every `option` line follows the `reset`.
+
+**Latch hang with no split.** A symmetric latch with no split stayed metastable at ss_cold and sf_cold in a
+noiseless transient, with q and qb both low until se fell. A wider pull-down on one side did not help, because
+its gate also took a smaller share of the iso kick. Fix: the bl-side pull-up is 10 % wider.
+
