@@ -18,11 +18,14 @@ save clk_i se dout xcol.xsense.latch xcol.xsense.latch_b xcol.xcell15.q
 
 * calibrate at the first entry of a pair, read at the second; at the corner the
 * temperature stays as the deck has it
+* ngspice will not index a one-entry vector, so at the corner the lists hold the
+* corner's supply twice and only the first direction runs
 if drift = 0
-  let calibrate_supply = vdd
-  let check_supply = vdd
-  compose calibrate_temp values 0
-  compose check_temp values 0
+  let calibrate_supply = vector(2) * 0 + vdd
+  let check_supply = vector(2) * 0 + vdd
+  let calibrate_temp = vector(2) * 0
+  let check_temp = vector(2) * 0
+  let directions = 1
 else
   compose calibrate_supply values 1.95 1.6
   compose check_supply values 1.6 1.95
@@ -38,10 +41,11 @@ else
   end
   let check_temp[0] = calibrate_temp[1]
   let check_temp[1] = calibrate_temp[0]
+  let directions = 2
 end
 
 let direction = 0
-while direction < length(calibrate_supply)
+while direction < directions
   let chosen = 15
 
   * phase 0 searches, phase 1 reads at the chosen code

@@ -45,7 +45,9 @@ xwl_early wl_en_n sensed wl_early vdd vss phase_gen_nor2 wn=1 wp=4
 * The delay is in plain gates, as the sense path is, so it scales with it over supply and
 * temperature. sensed reaches the rows past it, so the word line still falls one gate
 * after the sense moment.
-xlate wl_early late_n vdd vss phase_gen_inv wn=1 wp=2
+xlate1 wl_early late1 vdd vss phase_gen_inv wn=0.5 wp=1
+xlate2 late1 late2 vdd vss phase_gen_inv wn=1 wp=2
+xlate3 late2 late_n vdd vss phase_gen_inv wn=3 wp=6
 * wl_en: 16 final nand inputs, the replica row of pre_b and 40 um of line
 xwl_en late_n sensed wl_en vdd vss phase_gen_nor2 wn=8 wp=16
 

@@ -14,8 +14,8 @@ xpull mid vdd foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 p
 * switch on while the bit is set, both halves so the capacitor follows x to the trip point
 xswp x c_b k vdd sky130_fd_pr__pfet_01v8 w={0.69*units} l=0.15 ad={0.2*units} as={0.2*units} pd={1.38*units+0.58} ps={1.38*units+0.58}
 xswn x c k vss sky130_fd_pr__nfet_01v8 w={0.58*units} l=0.15 ad={0.17*units} as={0.17*units} pd={1.16*units+0.58} ps={1.16*units+0.58}
-* gate capacitor, about 7 fF a unit, sized for the split two codes above the first pass
-xcap vss k vss vss sky130_fd_pr__nfet_01v8 w={1.73*units} l=0.5 ad={0.5*units} as={0.5*units} pd={3.46*units+0.58} ps={3.46*units+0.58}
+* gate capacitor, about 9 fF a unit, sized for the split two codes above the first pass
+xcap vss k vss vss sky130_fd_pr__nfet_01v8 w={2.2*units} l=0.5 ad={0.64*units} as={0.64*units} pd={4.4*units+0.58} ps={4.4*units+0.58}
 .ends se_delay_bit
 
 .subckt se_delay wl_early rd c0 c1 c2 c3 iso se sensed vdd vss

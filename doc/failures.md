@@ -143,3 +143,12 @@ search benches. Fix: every `option` line follows the `reset`.
 noiseless transient, with q and qb both low until se fell. A wider pull-down on one side did not help, because
 its gate also took a smaller share of the iso kick. Fix: the bl-side pull-up is 10 % wider.
 
+**A mismatch bench that never ran.** After the search deck was shared between drift and column_mc, every
+column_mc run stopped on "indexing a scalar": at the corner the supply list was a plain `let`, a scalar, and
+the loop indexed it. Fix: one-entry lists are made with `vector(1)`.
+
+**Code 0 passed in the macro.** The far-column bench gave 0.0 mV at code 0 at tt, but in the macro with the drawn
+column the calibration reads of code 0 held 2.3 and 1.8 mV in the right direction for both patterns. With no
+mismatch a latch resolves such a split correctly, so calibration held code 2 and its split of 5.3 mV. Fix: two
+more inverters before the rows' wl_en (32 ps at tt), so code 0 closes isolation well before the far cell
+conducts, and a code unit of 9 fF, so the two guard codes reach past the slow start of the split.
