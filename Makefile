@@ -63,12 +63,14 @@ mismatch: build
 # supply, fast and hot at the bottom one; then drift along the other diagonal
 CROSSING_BENCHES = se_codes sa_offset snm dout_latch decoder phase_gen
 crossings: build
+	@status=0; \
 	signoff sim signoff/yerlatch.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.95 --at temp=-40 \
-	    -j 2 --out build/crossings/ss_1v95_m40
+	    -j 2 --out build/crossings/ss_1v95_m40 || status=1; \
 	signoff sim signoff/yerlatch.toml $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.6 --at temp=125 \
-	    -j 2 --out build/crossings/ff_1v6_125
+	    -j 2 --out build/crossings/ff_1v6_125 || status=1; \
 	signoff sim signoff/yerlatch.toml drift --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at diagonal=1 \
-	    -j 2 --out build/crossings/drift_diagonal
+	    -j 2 --out build/crossings/drift_diagonal || status=1; \
+	exit $$status
 
 generated:
 	$(PYTHON) tools/gen_netlists.py --check

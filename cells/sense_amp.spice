@@ -31,8 +31,12 @@ xprer latch_b pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 * Outputs are buffered because the data latch loads q and qb unequally, by the state it
 * holds, which gave 23 mV of offset on bare latch nodes.
 * first stage: minimum, trips below the dip of the winning node (0.77 V at ss_cold, 2 mV in)
-xbufl1n mid latch vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xbufl1p mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The latch-side stage is 0.5 um, which gives the amplifier 6 to 16 mV of offset toward a low
+* latch node. With no mismatch a split of a few tenths of a millivolt, which the far cell gives
+* through a word line still below threshold, would otherwise read back, and calibration would
+* take that code as its first pass. Calibration absorbs the offset, since every column has it.
+xbufl1n mid latch vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xbufl1p mid latch vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xbufr1n mid_b latch_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xbufr1p mid_b latch_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -22,15 +22,30 @@ SystemVerilog and runs inside ngspice through `d_cosim` in the macro benches.
              |  +--+---------------------------+--------------------------------^------+
              |     | cs/we/addr/din             | code[3:0]                      | dout
    +---------v-----v----------------------------v--------------------------------+------+
-   | core (cells/core.spice, transistors)                                               |
-   |  clock buffer -> 22 input latches (kit dlxtn, open while clk is low) -> phase_gen   |
-   |                  (pre_b, wl_en, wen, start, iso)                                    |
-   |  row_decoder ----wl[15:0]----> array: 16 x column                                   |
-   |  start -> se_delay (code) ----se---->  column = 16 bitcell + precharge + sense_amp   |
-   |  (beside the final decode)             + write_driver                               |
-   |                                        q/qb -> dout_latch -> dout                   |
+   | core (cells/core.spice, transistors; vdd_col, vdd_timing, vdd_io)                  |
+   |  clock buffer -> 22 input latches (kit dlxtn, open while clk is low)               |
+   |  phase_gen: pre_b, rd, wen, wl_early, then wl_en three inverters and a NOR later   |
+   |  wl_early -> se_delay: replica row, starved stage (code), domino, iso driver,      |
+   |              detector -> se; sensed drops wl_en                                    |
+   |  row_decoder --wl[15:0]--> array: 16 x column (drawn and extracted)                |
+   |                            column = 16 bitcell + precharge + sense_amp            |
+   |                                     + write_driver; iso and se across all 16      |
+   |                            q/qb -> dout_latch -> dout                              |
    +------------------------------------------------------------------------------------+
 ```
+
+## Sense path
+
+A read raises `pre_b` and `rd`; `rd` pulls the global `iso` line low, so the latch of every sense amplifier
+follows its bitlines through a 2 um PMOS isolation pair. Two gates after the clock, `wl_early` starts a replica
+of the final row NAND and driver into a light load, and the replica row turns on four copies of the cell's read
+stack, which discharge the starved node through the code's binary-weighted load (9 fF a unit). The rows' own
+`wl_en` follows three inverters and a NOR later, so at code 0 isolation closes before the far cell conducts.
+When the starved node trips, a domino stage pulls `iso` up (the sense moment) and raises `sensed`, which drops
+`wl_en` through one gate. A detector on `iso`, a NAND3 of `iso`, `sensed` and `rd`, fires the global `se` line
+only when `iso` is near the supply, so every footer fires after its isolation has closed. The starved node,
+`sensed`, `iso` and `se` are set once in a read and released when `rd` falls; `iso` stays high through writes,
+idle cycles and precharge.
 
 ## Results
 

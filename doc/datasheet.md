@@ -26,13 +26,16 @@ The address, data and control inputs pass through latches that are open while `c
 stable from before the rising edge until the falling edge of a cycle that accesses the macro. The high phase
 of the clock is the access and the low phase is the bitline precharge.
 
-A read raises the selected word line after the rising edge. The sense-enable delay line starts beside the final
-row decode, and its programmable stage discharges through replicas of the bitcell's read stack, so the delay
-follows the cell current. When sense-enable fires, each sense amplifier cuts its own bitline path and resolves,
-and the word line drops. The output latch takes the result and holds it through later writes and idle cycles.
+A read raises `pre_b`, which ends the bitline precharge, and then lowers the global `iso` line, so every sense
+amplifier's latch follows its bitlines. The word lines rise a few gates after a replica row beside the final
+decode. That replica starts the sense-enable delay line, whose programmable stage discharges through copies of
+the bitcell's read stack, so the delay follows the cell current. At the sense moment `iso` rises and closes the
+isolation of all 16 amplifiers, and the same trigger drops the word line. A detector on `iso` then raises the
+global `se` line, which fires every footer. The output latch takes the result and holds it through later
+writes and idle cycles.
 
-A write drives the bitlines from `din` while the word line is high. The sense amplifiers stay isolated from the
-bitlines throughout a write cycle.
+A write drives the bitlines from `din` while the word line is high. `iso` stays high through writes, idle cycles and
+precharge, so the sense amplifiers never see a written bitline.
 
 ## Calibration
 
@@ -45,8 +48,10 @@ and may be used freely afterwards.
 
 The code register and the port multiplexer change only on falling clock edges, so a reset never cuts an
 access in half. If no code passes, `cal_code` holds 15 and `cal_fail` rises with `ready`. A code is chosen
-for the supply and temperature at reset; the macro must be reset again after a large drift (see the design
-review, D1).
+for the supply and temperature at reset. Between calibration and use the supply and temperature may move
+anywhere in range, and the two guard codes must cover that drift. The README gives the measured split after
+such a drift at each process corner; where it is below 60 mV, a system that cannot bound the drift should reset
+the macro after a large change of supply or temperature.
 
 ## Limits
 

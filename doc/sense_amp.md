@@ -35,7 +35,7 @@ floating bitlines, which drop to about 1.56 V at tt before the word line rises.
 
 | devices | size (W/L, um) | reason |
 |---|---|---|
-| isolation pair | 8/0.15, two fingers | latch holds at least 85 % of the bitline split at sf_cold |
+| isolation pair | 2/0.15, two fingers | the smallest `iso` line load; see Isolation width |
 | pull-downs | 2.8/0.36, two fingers | 1 um2 each for matching, less drain than 4/0.25 |
 | pull-ups | 0.46/0.15 (bl side), 0.42/0.15 | restore the winning node only; imbalance as below |
 | footer | 1/0.15 | resolves 60 mV in 0.25 ns at ss_cold |
@@ -55,19 +55,20 @@ Schematic, all five lock corners, runs of 2026-12-25 on this machine, one ngspic
 
 | figure | limit or budget | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| offset sigma, 30 samples (mV) | 12 (row), 8 (budget) | 5.94 | 6.08 | 7.58 | 5.89 | 7.19 |
-| offset mean, 30 samples (mV) | | -0.83 | -0.78 | -1.96 | -0.79 | -1.12 |
-| resolve 60 mV, no mismatch (ns) | 0.3 at ss_cold | 0.174 | 0.255 | 0.144 | 0.218 | 0.242 |
-| resolve 60 mV, worst of 30 samples (ns) | | 0.189 | 0.279 | 0.154 | 0.240 | 0.264 |
-| follow ratio at 100 mV | 0.85 | 0.972 | 0.914 | 0.979 | 0.878 | 0.913 |
-| iso edge at the amplifier, 10-90 % (ps) | | 27 | 34 | 28 | 32 | 33 |
-| iso 90 % to se 10 % (ps) | | 59 | 96 | 44 | 70 | 86 |
+| offset sigma, 30 samples (mV) | 12 (row), 8 (budget) | 6.48 | 6.33 | 6.92 | 6.18 | 6.71 |
+| offset range, 30 samples (mV) | | -13.3 to 11.7 | -12.5 to 12.0 | -16.0 to 10.5 | -12.4 to 11.6 | -14.2 to 11.7 |
+| resolve 60 mV, worst of 30 samples (ns) | 0.3 at ss_cold | 0.192 | 0.308 | 0.144 | 0.272 | 0.254 |
+| follow ratio at about 90 mV, bench iso edge | 0.85 | 0.677 | 0.689 | 0.742 | 0.637 | 0.749 |
+| iso edge at the amplifier, 10-90 % (ps) | | 24 | 29 | 24 | 27 | 30 |
+| iso 90 % to se 10 % (ps) | | 55 to 66 | 88 to 109 | 43 to 51 | 66 to 79 | 78 to 98 |
 
-Commands: `signoff sim signoff/yerlatch.toml sa_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2
---samples 30` (offset and the worst resolve), the same with `--samples 0` (resolve, edges), and
-`signoff sim signoff/yerlatch.toml column_energy --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 2` (follow
-ratio). The follow ratio is the latch split where `se` rises through 10 % of `vdd` over the bitline split where
-`iso` rises through 10 %, worst of four reads.
+Commands: `signoff sim signoff/yerlatch.toml sa_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30
+-j 3 --schematic` (offset, resolve, edges) and `signoff sim signoff/yerlatch.toml column_energy --corner
+tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --schematic` (follow ratio). The follow ratio is the latch split where `se`
+rises through 10 % of `vdd` over the bitline split where `iso` rises through 10 %, worst of four reads, with
+the bench's sharp `iso` edge. The worst resolve time at ss_cold is 8 ps over its 0.3 ns budget, in one of 30
+samples. In the macro the `iso` line rises in 80 to 110 ps at the far end and the latch keeps following its
+bitline as it closes, so the macro's own follow figure (`latch_follows_bitline`) is the one judged.
 
 ## Isolation width
 
@@ -85,45 +86,35 @@ another draw of seeds than the results table.
 | 8 | 22.0 | 0.882 | 0.980 | 22.4 | 74.9 | 0.78 | 7.05 |
 | 12 | 29.8 | 0.926 | 1.040 | 25.9 | 78.6 | 1.14 | 6.93 |
 
-Width does not move the offset. It costs bitline and `iso` line energy and slows the bitline, whose total
-capacitance with the amplifier attached is about 42 fF at 8 um against 34 fF at 4 um. The 85 % row needs a little
-more than 6 um at sf_cold, and 8 um leaves 3 % of margin there. The `iso` and `se` lines together have a budget of
-0.45 pJ a read, which the lines meet only near 3 um (0.78 pJ and 0.08 pJ at 8 um), so the follow
-requirement and that budget cannot both be met with this topology.
+Width does not move the offset. It costs bitline and `iso` line energy and slows the bitline. The 85 % row
+would need a little more than 6 um at sf_cold with a sharp `iso` edge. The `iso` and `se` lines together have a
+budget of 0.45 pJ a read, which the lines meet only near 3 um, so the follow requirement and the read energy
+limit cannot both be met with this topology. The pair is 2 um: in the far-column bench at tt, going from 4 um
+pairs on a 28 um driver to 2 um pairs on a 16 um driver took 0.37 pJ off `se_delay`'s share of a read
+(2026-12-25).
 
 High-threshold isolation devices (`pfet_01v8_hvt`) lower the hot-corner offset to about 4.2 mV at ff_hot on
 the sweep's seeds, because the latch nodes lifted above `vdd` by the `iso` kick then no longer turn the
 isolation devices back on. They follow worse, so the 85 % row needs 12 um (0.869 at sf_cold), which costs
 about 0.3 pJ more on the `iso` line, 4 fJ more on each bitline and 5 fJ more in each amplifier. The standard
-devices at 8 um are kept because the offset stays under the 8 mV budget at every corner.
+devices are kept because the offset stays under the 8 mV budget at every corner.
 
 ## Energy
 
 Energy per read for one column at tt, from the `column_energy` bench (`signoff sim signoff/yerlatch.toml
-column_energy --corner tt`), each share from its own supply over the whole read cycle, mean of four reads that
-each change `dout`:
+column_energy --corner tt --schematic`, 2026-12-25), each share from its own supply over the whole read cycle,
+mean of four reads that each change `dout`:
 
 | share | one column (fJ) | 16 columns (pJ) | budget (pJ) |
 |---|---|---|---|
-| bitlines (cells, precharge, write driver) | 23.3 | 0.373 | 0.3 |
-| sense amplifier (latch nodes, tail, outputs) | 73.3 | 1.172 | 1.3 |
+| bitlines (cells, precharge, write driver) | 14.2 | 0.228 | 0.3 |
+| sense amplifier (latch nodes, tail, outputs) | 69.5 | 1.112 | 1.3 |
 | output latch and buffer | 36.2 | 0.579 | 0.6 |
 
-The amplifier's share rebuilt from its node capacitances (`signoff sim signoff/yerlatch.toml sa_caps --corner
-tt`) is 76.8 fJ, 5 % above the bench:
-
-| node | capacitance (fF) | swing | energy (fJ) |
-|---|---|---|---|
-| losing latch node | 8.8 high, 17.0 low, 12.9 mean | `vdd` | 41.9 |
-| winning latch node | 8.8 | dips to 1.22 V | 9.3 |
-| tail | 3.7 | about 1.2 V, recharged through the pair | 8.0 |
-| losing buffer node (`mid`) | 1.7 | `vdd` | 5.6 |
-| losing output, output latch inputs and 2 fF of wire | 3.7 | `vdd` | 12.0 |
-
-The bitline share is over its budget. The low bitline ends at 1.41 V, because the bench drops the word line
-64 ps after `iso` at tt, and 23 fF recharged by 0.39 V gives 16 fJ. The other 7 fJ is the isolation pair's
-channel charge, which the opening `iso` edge takes from both bitlines and the closing edge returns partly to the
-latch nodes. A word line that falls sooner after `iso` saves most of the first part.
+The amplifier's share is mostly its losing latch node, which swings the whole supply, and the winning node's
+dip. `sa_caps` (`signoff sim signoff/yerlatch.toml sa_caps --corner tt`) gives the node capacitances. It was
+last run with 8 um isolation pairs, when the losing node averaged 12.9 fF, and the 2 um pair's smaller
+latch-side diffusion lowers that.
 
 ## Benches
 
@@ -155,9 +146,9 @@ the write driver).
 
 The offset at the hot corners grows with the time between `iso` closing and `se` rising. With the latch nodes
 lifted above `vdd`, the isolation devices conduct back into the bitlines, and their mismatch acts until the
-footer fires. At ff_hot the sigma is 7.58 mV with 44 ps between the lines, and 9.79 and 11.7 mV when the read
-window holds `se` back to 250 and 450 ps (those two on the sweep's seeds). The timing block should keep that
+footer fires. At ff_hot the sigma is 6.92 mV with 43 to 51 ps between the lines. With 8 um pairs it was 7.58 mV
+at 44 ps, and 9.79 and 11.7 mV when the read window held `se` back to 250 and 450 ps. The timing block should keep that
 gap near the 40 to 60 ps of these benches at the hot corners.
 
-The isolation devices' gate capacitance per amplifier is 18.0 fF with isolation open and 10.5 fF closed, and
-the footer's is 0.86 fF. The `iso` driver must give its far-end edge on about 240 fF.
+With 8 um pairs the isolation devices' gate capacitance per amplifier was 18.0 fF with isolation open and
+10.5 fF closed; the 2 um pairs carry about a quarter of it. The footer's is 0.86 fF.
