@@ -185,3 +185,14 @@ the sense path was then rebuilt as the second revision of the plan describes.
        code need word-line and iso edges near 20 ps, which at these loads would take drivers several times
        wider, beyond the read energy limit.
      - ``split_at_sense``, ``drift_split`` and ``code_step_largest`` rows
+   * - R24
+     - With no mismatch a latch resolves a split of a few tenths of a millivolt correctly, and the far cell
+       gives that much through a word line still below threshold. Calibration then passes at a code whose
+       split is sub-threshold leakage, and two codes of guard on the slow start of the split end near 5 mV
+       (macro, tt, drawn column).
+     - high
+     - A 0.5 um latch-side buffer gives the amplifier a built-in offset (6 to 16 mV in the schematic), which
+       calibration absorbs because every column has it. In the drawn column the offset at ss_cold and sf_cold
+       is 3 mV or less, and ``split_at_sense`` stays open there.
+     - ``split_at_sense`` and ``calibration_searches`` rows (macro bench); ``make cal`` lists the calibration
+       reads' splits

@@ -49,78 +49,155 @@ idle cycles and precharge.
 
 ## Results
 
-Figures of the schematic (every block as transistors; the column is not drawn yet, so rows that name the
-extracted column are judged on the schematic). Runs of 2026-12-25 on this machine, one ngspice thread each:
-macro and walk rows from `signoff sim signoff/yerlatch.toml macro --corner C -j 1` (and `walk --corner tt`),
-the rest from `signoff sim signoff/yerlatch.toml sa_offset snm column_rw dout_latch decoder phase_gen -j 2`.
+The column is drawn (`layout/column.py`) and extracted with its capacitances, and the macro, walk, se_codes,
+drift and column_mc benches use the extracted column in all 16 places; every other block is its schematic. Runs
+of 2026-12-25 on this machine, one ngspice thread a run, with eight to fourteen runs sharing eight cores. The
+macro and walk figures come from `signoff sim signoff/yerlatch.toml macro --corner C -j 1` (and `walk --corner
+tt`). The ff_hot macro run of the final design did not finish inside the bench's 40-minute limit of that day and
+has no figures here; the bench now allows 60 minutes.
 
 | row (lock) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| checkerboard_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met, schematic |
-| walking_errors (bits) | 0, tt | 0 | | | | | met, schematic |
-| calibration_cycles | at most 64 | 19 | 23 | 19 | 19 | 21 | met |
-| split_at_sense (mV) | at least 60 | 512.2 | 707.4 | 469.5 | 822.9 | 418.4 | met, schematic |
-| access_time (ns) | at most 5 | 1.217 | 2.052 | 0.971 | 1.743 | 1.582 | met, schematic |
-| access_time_stretch (ns) | at most 3.5 | 1.217 | 2.052 | 0.971 | 1.743 | 1.582 | met, schematic |
-| read_energy (pJ) | at most 6, tt | 11.37 | 8.52 | 15.57 | 8.13 | 10.19 | **unmet**, pending |
-| sense_offset_sigma (mV, 30 samples) | at most 12 | 5.94 | 5.45 | 6.87 | 5.22 | 6.67 | met |
-| read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met |
+| checkerboard_errors (bits) | 0 | 0 | 0 | | 0 | 0 | met where run, extracted |
+| walking_errors (bits) | 0, tt | 0 | | | | | met, extracted |
+| calibration_cycles | at most 64 | 19 | 15 | | 13 | 21 | met where run |
+| split_at_sense (mV) | at least 60 | 50.3 | 14.5 | | 10.3 | 54.4 | **unmet**, pending |
+| access_time (ns) | at most 5 | 1.332 | 2.221 | | 1.980 | 1.709 | met where run, extracted |
+| access_time_stretch (ns) | at most 3.5 | 1.332 | 2.221 | | 1.980 | 1.709 | met where run, extracted |
+| read_energy (pJ) | at most 6, tt | 6.886 | 5.200 | | 5.209 | 5.813 | **unmet**, pending |
+| sense_offset_sigma (mV, 30 samples) | at most 12 | see below | | | | | schematic |
+| read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met, schematic (first cut's run; the bitcell has not changed) |
 | model_split_agreement | at most 15 % | | | | | | pending: model not built |
 | model_bit_failure (stretch) | at most 1 ppm | | | | | | pending: model not built |
 | controller_bench, controller_reset | 0 | | | | | | pending: not built |
 | controller_route, _setup, _hold, _derate | | | | | | | pending: flow script not built |
 
-Rows of the project's own configuration, same runs:
+Rows of the project's own configuration:
 
-| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| checkerboard_errors_typical (bits) | 0, tt | 0 | | | | |
-| calibration_searches: first passing code | at least 1 | 3 | 5 | 3 | 3 | 4 |
-| precharge_before_wordline (ns), code 15 | at least 0 | 0.223 | 0.387 | 0.155 | 0.298 | 0.307 |
-| wordline_before_precharge (ns), code 15 | at least 0 | 0.198 | 0.333 | 0.145 | 0.245 | 0.274 |
+| row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run |
+|---|---|---|---|---|---|---|---|
+| checkerboard_errors_typical (bits) | 0, tt | 0 | | | | | macro, extracted |
+| calibration_searches: first passing code | at least 1 | 3 | 1 | | **0** | 4 | macro, extracted |
+| latch_follows_bitline (%) | at least 85 | 118.1 | 129.1 | | 199.9 | 129.3 | macro, extracted |
+| code_zero_split (mV) | at most 20 | -1.3 | -0.5 | -1.4 | 1.5 | -1.1 | se_codes, extracted |
+| code_step (mV) | at least 30 | **29.9** | **10.0** | 49.1 | **10.5** | 43.5 | se_codes, extracted |
+| code_step_largest (mV) | at most 60 | **91.3** | **79.0** | 56.6 | **67.6** | 57.9 | se_codes, extracted |
+| drift_errors (reads) | 0 | **2** | **2** | **2** | **2** | 0 | drift, extracted |
+| drift_split (mV) | at least 60 | **1.8** | **2.3** | **2.9** | **-0.4** | **10.2** | drift, extracted |
+| mismatch_read_errors (reads, 30 samples) | 0 | 0 | 0 | see below | | | column_mc, extracted |
+
+The split at sense-enable is the far column's latch split where its `se` input rises through 10 % of `vdd`,
+and the follow figure is that split over the bitline split where `iso` starts to rise. The follow figure is above
+100 % because `iso` rises in 80 to 115 ps at the far end, and the latch keeps following its bitline while the
+isolation pair closes. Bold figures miss their limit; `signoff/pending` lists each with its attempts.
 
 Calibration at each corner (macro bench, same runs): first passing code of the checkerboard search kA, of the
-inverse search kB, and the code chosen (kB + 2):
+inverse search kB, and the code held (kB + 2):
 
-| corner | kA | kB | code | split at sense-enable, mV |
-|---|---|---|---|---|
-| tt | 3 | 3 | 5 | 512.2 |
-| ss_cold | 5 | 5 | 7 | 707.4 |
-| ff_hot | 3 | 3 | 5 | 469.5 |
-| sf_cold | 3 | 3 | 5 | 822.9 |
-| fs_hot | 4 | 4 | 6 | 418.4 |
-
-At tt, `make cal` lists the calibration reads of word 15: codes 0, 1 and 2 fire sense-enable before any split
-(0.0 mV) and fail; code 3 passes with 60.4 mV (checkerboard) and 75.0 mV (inverse); the guard of two codes
-gives 512.2 mV at the chosen code 5.
-
-Simulation cost (R10): reset and 10 cycles of the macro at ss_cold took 394 s of wall time on one thread,
-with about nine runs sharing eight cores (2026-12-25, truncation-error factor 7; the factor is now 1, which costs
-about a third more). A whole macro run (reset, calibration, 65 accesses) takes 24 to 29 minutes a corner on one
-thread with six runs sharing eight cores (2026-12-25).
-
-Bench times in CI (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 27 minutes in all; `signoff run`
-took 1638 s for its spec check), from each run folder's deck and log times:
-
-| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| corner | kA | kB | code | split at sense-enable (mV) | bitline split where iso starts (mV) |
 |---|---|---|---|---|---|
-| macro | 1473 s | 1539 s | 1416 s | 1636 s | 1391 s |
-| walk | 1478 s | | | | |
-| sa_offset, each of 30 samples | 5 to 8 s | 5 to 8 s | 5 to 8 s | 5 to 7 s | 5 to 6 s |
-| snm, each of 30 samples | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s |
-| phase_gen | 24 s | 24 s | 23 s | 24 s | 19 s |
+| tt | 3 | 3 | 5 | 50.3 | 24.0 |
+| ss_cold | 1 | 1 | 3 | 14.5 | 1.7 |
+| ff_hot | | | | | |
+| sf_cold | 0 | 0 | 2 | 10.3 | 0.0 |
+| fs_hot | 4 | 4 | 6 | 54.4 | 27.6 |
 
-The design benches column_rw, dout_latch, decoder and se_codes print figures for the blocks but carry no row, so
-`signoff run` does not run them; run them with `signoff sim signoff/yerlatch.toml BENCH --corner C`. The last
-runs of column_rw, dout_latch and decoder (2026-12-25, all five corners, schematic) gave col_errors 0, latch_errors 0
-and wl_wrong 0 at every corner. se_codes (one column with its phase and delay blocks, 2026-12-25) first reads back
-at code 4 at tt (93.2 mV), 6 at ss_cold (327.4 mV) and 3 at ff_hot (54.7 mV).
+With no mismatch the latch reads a split of a few tenths of a millivolt correctly, and the far cell gives that
+much through a word line still below threshold, so the first passing code sits where the split has barely begun.
+`make cal` lists the calibration reads: at ss_cold code 1 passes with -3.5 and +1.5 mV. A 0.5 um latch-side
+buffer gives the schematic amplifier 6 to 16 mV of offset to lift that point, but in the drawn column the offset
+at the cold corners is 3 mV or less (doc/design_review.rst, R24).
+
+The latch split per code (se_codes, far column with its timing path and the drawn column, both stored values,
+`signoff sim signoff/yerlatch.toml se_codes --corner C -j 1`):
+
+| code | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| 0 | -1.3 | -0.5 | -1.4 | 1.5 | -1.1 |
+| 1 | -0.7 | 1.1 | -1.5 | 3.5 | -1.1 |
+| 2 | 0.9 | 3.1 | -0.6 | 8.8 | -0.3 |
+| 3 | 3.6 | 12.5 | 2.9 | 39.4 | 2.0 |
+| 4 | 18.2 | 64.2 | 10.1 | 91.3 | 9.4 |
+| 5 | 57.3 | 132.7 | 25.3 | 158.9 | 30.1 |
+| 6 | 118.9 | 211.7 | 50.0 | 226.1 | 64.5 |
+| 8 | 279.3 | 347.5 | 136.6 | 328.6 | 165.9 |
+| 10 | 428.6 | 424.1 | 240.7 | 386.8 | 270.1 |
+| 15 | 680.5 | 499.3 | 519.4 | 458.6 | 527.0 |
+| first passing code, code held | 3, 5 | 1, 3 | 4, 6 | 0, 2 | 4, 6 |
+| iso rise at the far end, 10-90 % (ps) | 85.8 | 115.4 | 85.8 | 114.8 | 101.7 |
+
+The split grows slowly over the first codes, while the far word line rises (60 to 80 ps) and `iso` closes, and
+it stops near 450 to 550 mV at the cold corners, where the PMOS isolation pair no longer passes the low
+bitline. The 9 fF code unit is sized so that two guard codes reach past the slow start; the straight part then
+gives more than 60 mV a code (doc/design_review.rst, R23).
+
+### Energy
+
+Read energy at tt from the macro bench, mean over the timed reads (drawn column): 6.886 pJ, of which vdd_col
+2.059, vdd_timing 3.624 and vdd_io 1.203 pJ. The column's share split by the column_energy bench (schematic,
+one column on its own supplies, 2026-12-25) and the timing blocks' shares from se_codes at the code held
+(drawn column):
+
+| share | measured (pJ) | plan budget (pJ) | how |
+|---|---|---|---|
+| bitlines, 16 columns | 0.23 | 0.3 | column_energy, 14.2 fJ a column |
+| sense amplifiers | 1.11 | 1.3 | column_energy, 69.5 fJ a column |
+| output latches and buffers | 0.58 | 0.6 | column_energy, 36.2 fJ a column |
+| se_delay, with the iso and se lines | 1.41 | 0.8 | se_codes, code 5 |
+| phase_gen (pre_b, rd, wl_en, wen) | 1.21 | 0.45 | se_codes, code 5 |
+| row_decoder and word line | 0.39 | 0.35 | se_codes, code 5 |
+| clock buffer, input latches, the rest of vdd_io | about 0.6 | 0.6 | macro's vdd_io less the output share |
+
+In the far-column bench at tt the 28 isolation gates of the other columns took 0.20 pJ and 13 footers 0.06 pJ;
+moving from 4 um isolation pairs on a 28 um driver to 2 um pairs on a 16 um driver took 0.37 pJ off se_delay.
+The timing shares are the part over budget (signoff/pending).
+
+### Drift, crossings and mismatch
+
+Drift (R14), drift bench with the drawn column (`signoff sim signoff/yerlatch.toml drift --corner C -j 1`): the
+code is searched at one extreme (1.95 V 125 C or 1.6 V -40 C), two codes of guard are added and both patterns
+are read at the other extreme. The first passing code is 4 at 1.95 V 125 C at every corner and 1 at 1.6 V -40 C
+(0 at sf_cold, 2 at fs_hot), so the code held after calibrating cold fails hot: 2 failed reads at tt, ss_cold,
+ff_hot and sf_cold, none at fs_hot. With the schematic column (before the built-in offset) the same bench read
+every drift back, with smallest splits from 22.9 mV (sf_cold) to 93.8 mV (ss_cold). A die that can drift
+between those extremes after calibration must be reset.
+
+Crossings (`make crossings`), run at commit a7b027e, before the latch-side buffer changed, schematic column:
+
+| bench | ss, 1.95 V, -40 C | ff, 1.6 V, 125 C |
+|---|---|---|
+| sa_offset: offset sigma, 30 samples | 6.61 mV | 6.64 mV |
+| snm: mean - 3 sigma, 30 samples | 436.2 mV | 306.3 mV |
+| phase_gen: pre_b before word line, word line before pre_b | 0.161, 0.214 ns | 0.155, 0.201 ns |
+| se_codes: code 0, smallest and largest step | -0.1, 17.2, 101.8 mV | -0.2, 45.9, 52.1 mV |
+| se_codes: first passing code, code held, its split | | 3, 5, 21.4 mV |
+| dout_latch, decoder | no errors; word line 0.139 ns | no errors; word line 0.170 ns |
+
+Every block works at both crossings. The code steps miss there as at the lock corners, and at ff 1.6 V 125 C the
+code held has 21.4 mV, below the 60 mV that the split row asks. Drift along the other diagonal (1.95 V -40 C
+against 1.6 V 125 C, five processes) read every pattern back, with smallest splits of only 1.6 to 3.5 mV. The
+design has no kit resistors or capacitors, so there is no crossing of passives against transistors.
+
+Mismatch (`make mismatch`, run as `signoff sim signoff/yerlatch.toml column_mc --corner tt,ss_cold --samples
+30 -j 2` and `--corner ff_hot,sf_cold,fs_hot --samples 30 -j 7`, drawn column): @MISMATCH@
+
+### Simulation cost
+
+A macro run with the drawn column took 33.5 to 39.7 minutes a corner (walk 37.5 minutes) on one thread, with
+eight to fourteen runs sharing eight cores, against a target of 20 minutes. A 150 ns slice of the macro at tt
+(reset and 15 cycles) shows where the time goes: 17222 equations, 525380 netlist lines that take 61 s to expand
+and parse, 2105 accepted and 717 rejected time points (188 a cycle), 4.1 Newton iterations a point, and 211 of
+285 s of analysis spent evaluating devices. A maximum step of 2 ns in place of 1 ns gave the same number of
+points, and Gear integration took 46 % longer. The truncation-error factor stays at 1 (doc/failures.md, "A wrong
+read that was a time step").
+
+@CI@
 
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and
 Icarus `d_cosim` (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, and Python 3 with the packages in
-`requirements.txt`. Install the Python packages first:
+`requirements.txt` (gdstk draws the column). Install the Python packages first:
 
     python3 -m pip install -r requirements.txt
 
@@ -144,17 +221,22 @@ listed in `signoff/pending` with its reason.
 | `make tables` | regenerates the gm/ID, gate-delay and cell-read tables in `tools/tables/` |
 | `make netlists` | regenerates the array, core and macro bench harness from `tools/gen_netlists.py` |
 | `make test` | short tests, sign-off and the pending list |
-| `make model`, `make layout` | not built yet; they stop with a message |
+| `make layout` | draws the column (`layout/column.py`, gdstk) and runs the column configuration's drc, lvs and pex |
+| `make layout-png` | redraws `doc/column_layout.png` (needs `PYTHON_EXE` with KLayout's Python module) |
+| `make crossings` | each block's shortest benches at ss 1.95 V -40 C and ff 1.6 V 125 C, and drift on the other diagonal |
+| `make mismatch` | column_mc with 30 fixed-seed samples at every corner |
+| `make model` | not built yet; it stops with a message |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one block a file; `array.spice` and `core.spice` are generated |
+| `layout/` | the column's layout script and the picture renderer |
 | `benches/` | ngspice decks and their measurement scripts |
 | `rtl/` | the controller |
 | `tb/` | the macro bench's sequencer and its `d_cosim` wrapper |
 | `tools/` | the sizing-table generator, the kit header writer and the netlist generator |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review, design failures |
+| `doc/` | datasheet, sense amplifier, design review, design failures, layout picture |
 | `tests/` | short tests; inputs written here are in `tests/cases/` |

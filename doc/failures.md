@@ -145,10 +145,15 @@ its gate also took a smaller share of the iso kick. Fix: the bl-side pull-up is 
 
 **A mismatch bench that never ran.** After the search deck was shared between drift and column_mc, every
 column_mc run stopped on "indexing a scalar": at the corner the supply list was a plain `let`, a scalar, and
-the loop indexed it. Fix: one-entry lists are made with `vector(1)`.
+the loop indexed it. A `vector(1)` is a scalar to ngspice too. Fix: at the corner the lists hold the corner's
+supply twice and the loop runs one direction.
 
 **Code 0 passed in the macro.** The far-column bench gave 0.0 mV at code 0 at tt, but in the macro with the drawn
-column the calibration reads of code 0 held 2.3 and 1.8 mV in the right direction for both patterns. With no
-mismatch a latch resolves such a split correctly, so calibration held code 2 and its split of 5.3 mV. Fix: two
-more inverters before the rows' wl_en (32 ps at tt), so code 0 closes isolation well before the far cell
-conducts, and a code unit of 9 fF, so the two guard codes reach past the slow start of the split.
+column the calibration reads of code 0 held 2.3 and 1.8 mV in the right direction for both patterns, from a far
+cell whose word line was still below threshold. With no mismatch a latch resolves such a split correctly, so
+calibration held code 2 and its split of 5.3 mV. Changes: two more inverters before the rows' wl_en (32 ps at
+tt), a code unit of 9 fF, and a 0.5 um latch-side buffer, which gives the schematic amplifier 6 to 16 mV of
+offset. In the macro the first passing code rose by one to three codes, and the calibrated split rose to 50 mV
+at tt and 54 mV at fs_hot, but only to 10 to 15 mV at ss_cold and sf_cold. There the calibration reads show
+an offset of 3 mV or less in the drawn column, whose latch-node wiring changes the balance that the buffer
+sets. The split_at_sense row stays open.
