@@ -51,9 +51,10 @@ def offsets():
     return found
 
 
-def test_clean_offset_is_small(offsets):
+def test_clean_offset_is_the_built_in_one(offsets):
+    # the 0.5 um latch-side buffer gives -10.6 mV at tt with no mismatch
     assert offsets["clean"] is not None
-    assert abs(offsets["clean"]) < 3
+    assert offsets["clean"] == pytest.approx(-10.6, abs=1.5)
 
 
 def test_planted_source_on_bl(offsets):
