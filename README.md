@@ -65,7 +65,7 @@ has no figures here; the bench now allows 60 minutes.
 | access_time (ns) | at most 5 | 1.332 | 2.221 | | 1.980 | 1.709 | met where run, extracted |
 | access_time_stretch (ns) | at most 3.5 | 1.332 | 2.221 | | 1.980 | 1.709 | met where run, extracted |
 | read_energy (pJ) | at most 6, tt | 6.886 | 5.200 | | 5.209 | 5.813 | **unmet**, pending |
-| sense_offset_sigma (mV, 30 samples) | at most 12 | see below | | | | | schematic |
+| sense_offset_sigma (mV, 30 samples) | at most 12 | 6.54 | 6.35 | 6.81 | 6.20 | 6.65 | met, schematic |
 | read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met, schematic (first cut's run; the bitcell has not changed) |
 | model_split_agreement | at most 15 % | | | | | | pending: model not built |
 | model_bit_failure (stretch) | at most 1 ppm | | | | | | pending: model not built |
@@ -84,7 +84,7 @@ Rows of the project's own configuration:
 | code_step_largest (mV) | at most 60 | **91.3** | **79.0** | 56.6 | **67.6** | 57.9 | se_codes, extracted |
 | drift_errors (reads) | 0 | **2** | **2** | **2** | **2** | 0 | drift, extracted |
 | drift_split (mV) | at least 60 | **1.8** | **2.3** | **2.9** | **-0.4** | **10.2** | drift, extracted |
-| mismatch_read_errors (reads, 30 samples) | 0 | 0 | 0 | see below | | | column_mc, extracted |
+| mismatch_read_errors (reads, 30 samples) | 0 | 0 | 0 | 0 | 0 | 0 | column_mc, extracted |
 
 The split at sense-enable is the far column's latch split where its `se` input rises through 10 % of `vdd`,
 and the follow figure is that split over the bitline split where `iso` starts to rise. The follow figure is above
@@ -179,7 +179,12 @@ against 1.6 V 125 C, five processes) read every pattern back, with smallest spli
 design has no kit resistors or capacitors, so there is no crossing of passives against transistors.
 
 Mismatch (`make mismatch`, run as `signoff sim signoff/yerlatch.toml column_mc --corner tt,ss_cold --samples
-30 -j 2` and `--corner ff_hot,sf_cold,fs_hot --samples 30 -j 7`, drawn column): @MISMATCH@
+30 -j 2` and `--corner ff_hot,sf_cold,fs_hot --samples 30 -j 7`, drawn column, with the latch-side buffer):
+the search, then both patterns at the code it holds, on the far column with mismatch. No read failed in any of
+the 150 samples. The held split ranged over 2.3 to 124 mV at tt, 3.6 to 198.5 at ss_cold, 12.2 to 83.5 at
+ff_hot, 5.6 to 163.8 at sf_cold and 9.9 to 107.9 at fs_hot; the first passing code ranged over 1 to 5, 0 to 4,
+2 to 5, 0 to 3 and 2 to 5. The bench reads only the column that calibrates, so these figures say nothing of the
+other 15 columns, whose offsets the guard must cover.
 
 ### Simulation cost
 
@@ -191,7 +196,10 @@ and parse, 2105 accepted and 717 rejected time points (188 a cycle), 4.1 Newton 
 points, and Gear integration took 46 % longer. The truncation-error factor stays at 1 (doc/failures.md, "A wrong
 read that was a time step").
 
-@CI@
+CI (`.ci/run` on a clean clone with an empty HOME) runs the short tests, then `signoff run` on both
+configurations: the macro at five corners, walk at tt, se_codes, drift and the planted fault's se_codes at five
+corners, sa_offset and snm with 30 samples at five corners, column_mc with 10 samples at ss_cold and ff_hot,
+phase_gen at five corners, and the column configuration's drc, lvs, pex and column bench.
 
 ## Using it
 

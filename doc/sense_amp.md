@@ -40,7 +40,7 @@ floating bitlines, which drop to about 1.56 V at tt before the word line rises.
 | pull-ups | 0.46/0.15 (bl side), 0.42/0.15 | restore the winning node only; imbalance as below |
 | footer | 1/0.15 | resolves 60 mV in 0.25 ns at ss_cold |
 | latch precharge | 0.42/0.15 | the whole low phase is available |
-| output buffers | 0.42/0.15 both devices, both stages | the first stage stays low through the winning node's dip |
+| output buffers | 0.42/0.15 both devices, both stages; 0.5/0.15 in the latch-side first stage | the first stage stays low through the winning node's dip; the wider one sets the built-in offset |
 
 The pull-up on the `bl` side is 10 % wider than the other. Without it, a read with no split hangs metastable
 in a noiseless transient at ss_cold and sf_cold, with `q` and `qb` both low until `se` falls. With it, such a
@@ -49,25 +49,34 @@ moves the offset by -0.06, +0.11, -1.08, +0.12 and -0.26 mV at tt, ss_cold, ff_h
 0.03 mV for a symmetric latch. A wider pull-down was tried first. Its gate also lowers that node's share of the
 `iso` kick, and the two effects cancelled, so the latch still hung at sf_cold with 2 % of imbalance.
 
+The latch-side first buffer stage is 0.5 um against 0.42 um on the other side. The extra gate load on the latch
+node gives the amplifier -6 to -16 mV of offset with no mismatch, so a read whose split is only the far cell's
+leakage through a word line below threshold fails, and calibration passes first further up the split's rise.
+Calibration absorbs the offset, because every column has it. The latch nodes are sensitive to load: a 1 um
+stage gave -42 to -55 mV at ss_cold, sf_cold and fs_hot, and more than the bench could bisect at tt and
+ff_hot. In the drawn column the latch-node wiring changes that balance, and the calibration
+reads of the macro show 3 mV or less at ss_cold and sf_cold.
+
 ## Results
 
 Schematic, all five lock corners, runs of 2026-12-25 on this machine, one ngspice thread each.
 
 | figure | limit or budget | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| offset sigma, 30 samples (mV) | 12 (row), 8 (budget) | 6.48 | 6.33 | 6.92 | 6.18 | 6.71 |
-| offset range, 30 samples (mV) | | -13.3 to 11.7 | -12.5 to 12.0 | -16.0 to 10.5 | -12.4 to 11.6 | -14.2 to 11.7 |
-| resolve 60 mV, worst of 30 samples (ns) | 0.3 at ss_cold | 0.192 | 0.308 | 0.144 | 0.272 | 0.254 |
+| offset sigma, 30 samples (mV) | 12 (row), 8 (budget) | 6.54 | 6.35 | 6.81 | 6.20 | 6.65 |
+| offset range, 30 samples (mV) | | -24.2 to 0.9 | -19.2 to 5.2 | -30.4 to -4.5 | -20.1 to 3.9 | -23.3 to 2.3 |
+| offset with no mismatch (mV) | | -10.6 | -6.4 | -16.0 | -7.4 | -9.5 |
+| resolve 60 mV, worst of 30 samples (ns) | 0.3 at ss_cold | 0.185 | 0.296 | 0.146 | 0.259 | 0.248 |
 | follow ratio at about 90 mV, bench iso edge | 0.85 | 0.677 | 0.689 | 0.742 | 0.637 | 0.749 |
 | iso edge at the amplifier, 10-90 % (ps) | | 24 | 29 | 24 | 27 | 30 |
 | iso 90 % to se 10 % (ps) | | 55 to 66 | 88 to 109 | 43 to 51 | 66 to 79 | 78 to 98 |
 
 Commands: `signoff sim signoff/yerlatch.toml sa_offset --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --samples 30
--j 3 --schematic` (offset, resolve, edges) and `signoff sim signoff/yerlatch.toml column_energy --corner
+-j 2` (offset, resolve) and the same with `--samples 0` (offset with no mismatch), with the 0.5 um latch-side
+buffer; the edges and the follow ratio come from the runs before that buffer, with `-j 3 --schematic` and `signoff sim signoff/yerlatch.toml column_energy --corner
 tt,ss_cold,ff_hot,sf_cold,fs_hot -j 3 --schematic` (follow ratio). The follow ratio is the latch split where `se`
 rises through 10 % of `vdd` over the bitline split where `iso` rises through 10 %, worst of four reads, with
-the bench's sharp `iso` edge. The worst resolve time at ss_cold is 8 ps over its 0.3 ns budget, in one of 30
-samples. In the macro the `iso` line rises in 80 to 110 ps at the far end and the latch keeps following its
+the bench's sharp `iso` edge. In the macro the `iso` line rises in 80 to 110 ps at the far end and the latch keeps following its
 bitline as it closes, so the macro's own follow figure (`latch_follows_bitline`) is the one judged.
 
 ## Isolation width
