@@ -40,7 +40,8 @@ A read raises `pre_b` and `rd`; `rd` pulls the global `iso` line low, so the lat
 follows its bitlines through a 2 um PMOS isolation pair. Two gates after the clock, `wl_early` starts a replica
 of the final row NAND and driver into a light load, and the replica row turns on four copies of the cell's read
 stack, which discharge the starved node through the code's binary-weighted load (9 fF a unit). The rows' own
-`wl_en` follows three inverters and a NOR later, so at code 0 isolation closes before the far cell conducts.
+`wl_en` follows three inverters and a NOR later, so at code 0 isolation closes as the far word line starts to
+rise.
 When the starved node trips, a domino stage pulls `iso` up (the sense moment) and raises `sensed`, which drops
 `wl_en` through one gate. A detector on `iso`, a NAND3 of `iso`, `sensed` and `rd`, fires the global `se` line
 only when `iso` is near the supply, so every footer fires after its isolation has closed. The starved node,
@@ -53,18 +54,19 @@ The column is drawn (`layout/column.py`) and extracted with its capacitances, an
 drift and column_mc benches use the extracted column in all 16 places; every other block is its schematic. Runs
 of 2026-12-25 on this machine, one ngspice thread a run, with eight to fourteen runs sharing eight cores. The
 macro and walk figures come from `signoff sim signoff/yerlatch.toml macro --corner C -j 1` (and `walk --corner
-tt`). The ff_hot macro run of the final design did not finish inside the bench's 40-minute limit of that day and
-has no figures here; the bench now allows 60 minutes.
+tt`). The first ff_hot run of the final design did not finish inside the bench's former 40-minute limit; the
+figures come from a second run, and the bench now allows 60 minutes. The CI run below gave the same macro, walk, se_codes,
+drift and column_mc figures.
 
 | row (lock) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
-| checkerboard_errors (bits) | 0 | 0 | 0 | | 0 | 0 | met where run, extracted |
+| checkerboard_errors (bits) | 0 | 0 | 0 | 0 | 0 | 0 | met, extracted |
 | walking_errors (bits) | 0, tt | 0 | | | | | met, extracted |
-| calibration_cycles | at most 64 | 19 | 15 | | 13 | 21 | met where run |
-| split_at_sense (mV) | at least 60 | 50.3 | 14.5 | | 10.3 | 54.4 | **unmet**, pending |
-| access_time (ns) | at most 5 | 1.332 | 2.221 | | 1.980 | 1.709 | met where run, extracted |
-| access_time_stretch (ns) | at most 3.5 | 1.332 | 2.221 | | 1.980 | 1.709 | met where run, extracted |
-| read_energy (pJ) | at most 6, tt | 6.886 | 5.200 | | 5.209 | 5.813 | **unmet**, pending |
+| calibration_cycles | at most 64 | 19 | 15 | 21 | 13 | 21 | met |
+| split_at_sense (mV) | at least 60 | 50.3 | 14.5 | 47.3 | 10.3 | 54.4 | **unmet**, pending |
+| access_time (ns) | at most 5 | 1.332 | 2.221 | 1.067 | 1.980 | 1.709 | met, extracted |
+| access_time_stretch (ns) | at most 3.5 | 1.332 | 2.221 | 1.067 | 1.980 | 1.709 | met, extracted |
+| read_energy (pJ) | at most 6, tt | 6.886 | 5.200 | 9.644 | 5.209 | 5.813 | **unmet**, pending |
 | sense_offset_sigma (mV, 30 samples) | at most 12 | 6.54 | 6.35 | 6.81 | 6.20 | 6.65 | met, schematic |
 | read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met, schematic (first cut's run; the bitcell has not changed) |
 | model_split_agreement | at most 15 % | | | | | | pending: model not built |
@@ -77,8 +79,8 @@ Rows of the project's own configuration:
 | row | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | run |
 |---|---|---|---|---|---|---|---|
 | checkerboard_errors_typical (bits) | 0, tt | 0 | | | | | macro, extracted |
-| calibration_searches: first passing code | at least 1 | 3 | 1 | | **0** | 4 | macro, extracted |
-| latch_follows_bitline (%) | at least 85 | 118.1 | 129.1 | | 199.9 | 129.3 | macro, extracted |
+| calibration_searches: first passing code | at least 1 | 3 | 1 | 4 | **0** | 4 | macro, extracted |
+| latch_follows_bitline (%) | at least 85 | 118.1 | 129.1 | 410.4 | 199.9 | 129.3 | macro, extracted |
 | code_zero_split (mV) | at most 20 | -1.3 | -0.5 | -1.4 | 1.5 | -1.1 | se_codes, extracted |
 | code_step (mV) | at least 30 | **29.9** | **10.0** | 49.1 | **10.5** | 43.5 | se_codes, extracted |
 | code_step_largest (mV) | at most 60 | **91.3** | **79.0** | 56.6 | **67.6** | 57.9 | se_codes, extracted |
@@ -98,7 +100,7 @@ inverse search kB, and the code held (kB + 2):
 |---|---|---|---|---|---|
 | tt | 3 | 3 | 5 | 50.3 | 24.0 |
 | ss_cold | 1 | 1 | 3 | 14.5 | 1.7 |
-| ff_hot | | | | | |
+| ff_hot | 4 | 4 | 6 | 47.3 | 0.4 |
 | sf_cold | 0 | 0 | 2 | 10.3 | 0.0 |
 | fs_hot | 4 | 4 | 6 | 54.4 | 27.6 |
 
@@ -188,7 +190,7 @@ other 15 columns, whose offsets the guard must cover.
 
 ### Simulation cost
 
-A macro run with the drawn column took 33.5 to 39.7 minutes a corner (walk 37.5 minutes) on one thread, with
+A macro run with the drawn column took 33.5 to 39.7 minutes a corner (39.2 at ff_hot) (walk 37.5 minutes) on one thread, with
 eight to fourteen runs sharing eight cores, against a target of 20 minutes. A 150 ns slice of the macro at tt
 (reset and 15 cycles) shows where the time goes: 17222 equations, 525380 netlist lines that take 61 s to expand
 and parse, 2105 accepted and 717 rejected time points (188 a cycle), 4.1 Newton iterations a point, and 211 of
@@ -199,7 +201,24 @@ read that was a time step").
 CI (`.ci/run` on a clean clone with an empty HOME) runs the short tests, then `signoff run` on both
 configurations: the macro at five corners, walk at tt, se_codes, drift and the planted fault's se_codes at five
 corners, sa_offset and snm with 30 samples at five corners, column_mc with 10 samples at ss_cold and ff_hot,
-phase_gen at five corners, and the column configuration's drc, lvs, pex and column bench.
+phase_gen at five corners, and the column configuration's drc, lvs, pex and column bench. Its run of 2026-12-25
+on this machine (eight cores, commit 7a6f824) took 46 minutes of wall time and 329 CPU-minutes (327 user, 2
+system), against the 200 CPU-minutes that a two-core machine could finish inside CI's 120 minutes. The column
+configuration ended SIGNOFF PASS and the macro configuration SIGNOFF OPEN, every failing row listed in
+`signoff/pending`. Bench times in that run, from each run folder's deck and log times:
+
+| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| macro | 38.9 min | 38.2 min | 40.2 min | 39.9 min | 36.4 min |
+| walk | 40.0 min | | | | |
+| se_codes | 4.8 min | 4.9 min | 3.5 min | 5.7 min | 4.1 min |
+| drift | 2.5 min | 2.1 min | 2.7 min | 100 s | 2.5 min |
+| phase_gen | 25 s | 33 s | 26 s | 34 s | 23 s |
+| column_mc, each of 10 samples | | 59 to 115 s | 59 to 115 s | | |
+| sa_offset, each of 30 samples | 8 to 17 s | 8 to 17 s | 8 to 17 s | 8 to 17 s | 8 to 17 s |
+| snm, each of 30 samples | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s |
+
+The planted fault's five se_codes runs took 266 s of wall time, and the column configuration under a minute.
 
 ## Using it
 
