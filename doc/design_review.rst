@@ -170,12 +170,14 @@ the sense path was then rebuilt as the second revision of the plan describes.
        2026-12-25), against a read energy limit of 6 pJ. With 2 um pairs the latch follows its bitline less
        closely at the cold corners.
      - high
-     - 2 um pairs on a 16 um driver. The read energy limit is the specification's, the follow figure the
-       project's own, so ``latch_follows_bitline`` stays open where it misses.
+     - 2 um pairs on a 16 um driver. In the macro the far-end iso edge takes 80 to 115 ps and the latch keeps
+       following as the pair closes, so ``latch_follows_bitline`` reads 118 to 410 %. With the column
+       bench's 25 ps edge the latch holds only 64 to 75 % of the bitline split, so a sharper iso edge would
+       need a wider pair.
      - ``read_energy`` row; ``latch_follows_bitline`` row (macro bench); column_energy bench
    * - R23
      - The split grows slowly over the first codes after the far cell starts to conduct, because the far word
-       line rises in 60 to 80 ps and iso closes in 80 to 110 ps at the far end. A code step small enough to
+       line rises in about 80 ps at tt and iso closes in 85 to 115 ps at the far end. A code step small enough to
        stay under 60 mV in the straight part leaves the first passing code plus two below 60 mV, and a drift
        between the supply and temperature extremes moves the first passing code by one, which leaves one code
        of guard.

@@ -128,7 +128,7 @@ The latch split per code (se_codes, far column with its timing path and the draw
 | first passing code, code held | 3, 5 | 1, 3 | 4, 6 | 0, 2 | 4, 6 |
 | iso rise at the far end, 10-90 % (ps) | 85.8 | 115.4 | 85.8 | 114.8 | 101.7 |
 
-The split grows slowly over the first codes, while the far word line rises (60 to 80 ps) and `iso` closes, and
+The split grows slowly over the first codes, while the far word line rises (about 80 ps at tt) and `iso` closes, and
 it stops near 450 to 550 mV at the cold corners, where the PMOS isolation pair no longer passes the low
 bitline. The 9 fF code unit is sized so that two guard codes reach past the slow start; the straight part then
 gives more than 60 mV a code (doc/design_review.rst, R23).
