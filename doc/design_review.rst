@@ -179,8 +179,8 @@ the sense path was then rebuilt as the second revision of the plan describes.
      - The split grows slowly over the first codes after the far cell starts to conduct, because the far word
        line rises in about 80 ps at tt and iso closes in 85 to 115 ps at the far end. A code step small enough to
        stay under 60 mV in the straight part leaves the first passing code plus two below 60 mV, and a drift
-       between the supply and temperature extremes moves the first passing code by one, which leaves one code
-       of guard.
+       between the supply and temperature extremes moves the first passing code by one code on the schematic
+       column and by up to three on the drawn column, more than the two codes of guard.
      - high
      - The code step is sized for the guard: the calibrated split and the split after a drift are the rows
        that protect a read. ``code_step_largest`` stays open. Steps of 30 to 60 mV from the first passing
