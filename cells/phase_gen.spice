@@ -40,11 +40,12 @@ xwl_en_n clk_i cs_q wl_en_n vdd vss phase_gen_nand2 wn=2 wp=2
 xwl_early wl_en_n sensed wl_early vdd vss phase_gen_nor2 wn=1 wp=4
 
 * row enable
-* The rows start two gates after the replica row, so that the sense path (replica row,
-* starved stage, iso driver) closes isolation at code 0 just before the far cell conducts.
+* The rows start four gates after the replica row, so that the sense path (replica row,
+* starved stage, iso driver) closes isolation at code 0 as the far word line starts to rise.
 * The delay is in plain gates, as the sense path is, so it scales with it over supply and
 * temperature. sensed reaches the rows past it, so the word line still falls one gate
 * after the sense moment.
+* small first stage, a light load on wl_early; then tapered up to the nor's 24 um of gates
 xlate1 wl_early late1 vdd vss phase_gen_inv wn=0.5 wp=1
 xlate2 late1 late2 vdd vss phase_gen_inv wn=1 wp=2
 xlate3 late2 late_n vdd vss phase_gen_inv wn=3 wp=6

@@ -157,3 +157,33 @@ offset. In the macro the first passing code rose by one to three codes, and the 
 at tt and 54 mV at fs_hot, but only to 10 to 15 mV at ss_cold and sf_cold. There the calibration reads show
 an offset of 3 mV or less in the drawn column, whose latch-node wiring changes the balance that the buffer
 sets. The split_at_sense row stays open.
+
+## Column layout
+
+**Layout stopped on a removed device.** The script reads device sizes from the schematic and still asked for the
+sense amplifier's equalize device after it was dropped, so it stopped with a KeyError. Fix: the latch
+precharge is drawn as two mirrored single-device rows.
+
+**pre_b split the bitlines before any cell conducted.** Its metal-3 strap sat on an off-centre track (0.181 fF to
+bl against 0.118 fF to blb), which gave 6.1 mV between the bitlines at word-line time: 4.0 mV from pre_b rising
+and 1.9 mV from iso opening. Fix: the strap runs down the middle of the column.
+
+**Equal bitline coupling still left a split.** The latch nodes had already split by -2.9 mV when pre_b rose,
+because the pull-ups' crossing poly bars put latch_b's bar nearer the pre_b rail (0.148 against 0.113 fF).
+Swapping the bars swapped the sign. Fix: each cross-coupled gate reaches the far latch line on its own metal-2
+jumper below the devices; the split at word-line time is now -0.025 mV.
+
+**se coupled unequally to the latch nodes.** The lower pull-down jumper's latch node took 0.108 fF from se
+against 0.089 fF, a differential kick when the footer fires. Fix: a vss rail between the pull-downs and the
+footer, which leaves 0.074 fF on each.
+
+**Rule errors from the new geometry.** Stacked gate contacts of wen, d and d_b had their npc shapes 0.11 to
+0.17 um apart (npc.2); the one-contact output-buffer NMOS brought the node's local interconnect within 0.155 um
+of the input contact (li.3); the d via landing sat 0.12 um from the vdd rail (met2.2). Fix: one merged npc
+shape, a raised input contact with the stage contact turned along x, and the drop placed by metal-2 spacing.
+
+## Benches
+
+**Crossings stopped at the first miss.** `make crossings` ran its three signoff commands in sequence, and the
+first one's exit status for a missed row stopped make before the fast-hot crossing and the drift diagonal ran.
+Fix: the target runs all three and exits with the combined status.
