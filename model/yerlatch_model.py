@@ -1,0 +1,166 @@
+"""Error model of a Yerlatch read: bitline development, sense timing, offset and noise."""
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+GUARD_CODES = 2
+LAST_CODE = 15
+
+
+# hand estimates
+
+def line_resistance(length, width, sheet):
+    return sheet * length / width
+
+
+def lumped_delay(resistance, capacitance):
+    return resistance * capacitance
+
+
+def distributed_delay(resistance, capacitance):
+    """50 % delay at the far end of a uniform RC line driven by a step."""
+    return 0.38 * resistance * capacitance
+
+
+def mean_current(*currents):
+    return sum(currents) / len(currents)
+
+
+def development_time(capacitance, split, current):
+    return capacitance * split / current
+
+
+# tables from block simulations
+
+class Grid2:
+    """Bilinear interpolation on a regular grid, clamped at its edges."""
+
+    def __init__(self, x, y, values):
+        self.x = np.asarray(x, float)
+        self.y = np.asarray(y, float)
+        self.values = np.asarray(values, float)
+        if self.values.shape != (len(self.x), len(self.y)):
+            raise ValueError(f"grid of {self.values.shape} for axes of {len(self.x)} and {len(self.y)}")
+
+    @staticmethod
+    def _locate(axis, value):
+        value = np.clip(value, axis[0], axis[-1])
+        index = np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2)
+        weight = (value - axis[index]) / (axis[index + 1] - axis[index])
+        return index, weight
+
+    def __call__(self, x, y):
+        i, u = self._locate(self.x, np.asarray(x, float))
+        j, w = self._locate(self.y, np.asarray(y, float))
+        v = self.values
+        return ((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j]
+                + (1 - u) * w * v[i, j + 1] + u * w * v[i + 1, j + 1])
+
+
+class Grid3:
+    """Trilinear interpolation: a stack of Grid2 tables along a first axis."""
+
+    def __init__(self, z, x, y, values):
+        self.z = np.asarray(z, float)
+        values = np.asarray(values, float)
+        if values.shape[0] != len(self.z):
+            raise ValueError(f"{values.shape[0]} planes for {len(self.z)} levels")
+        self.planes = [Grid2(x, y, plane) for plane in values]
+
+    def __call__(self, z, x, y):
+        shape = np.broadcast(z, x, y).shape
+        z, x, y = (np.broadcast_to(np.asarray(a, float), shape).ravel() for a in (z, x, y))
+        k, t = Grid2._locate(self.z, z)
+        planes = np.stack([plane(x, y) for plane in self.planes])
+        points = np.arange(len(z))
+        return ((1 - t) * planes[k, points] + t * planes[k + 1, points]).reshape(shape)
+
+
+# sense timing
+
+def sense_delays(times, codes=range(LAST_CODE + 1)):
+    """Sense moment of every code from simulated moments of code 0, of each bit alone and of
+    a few codes of several bits.
+
+    Each set bit adds its capacitor to the starved node, and the delay that a bit adds alone
+    measures its load. The delay grows faster than the load (24 ps more than the sum at code
+    12 at tt), so a code's delay is interpolated against its load on the simulated codes.
+    times: {code: moment}, with at least the codes 0, 1, 2, 4 and 8
+    """
+    start = times[0]
+
+    def load(code):
+        return sum(times[bit] - start for bit in (1, 2, 4, 8) if code & bit)
+
+    loads, delays = zip(*sorted((load(code), times[code] - start) for code in times))
+    return np.array([start + np.interp(load(code), loads, delays) for code in codes])
+
+
+# bitline development
+
+def read_split(time, wordline, isolation, sense_times, cell, iso, c_bitline, c_latch, vdd, leaking_cells=15):
+    """Latch split at each sense time, by forward Euler on both sides of the column.
+
+    The selected cell draws cell(V_wl, V_bl) from the read bitline; on the other bitline the
+    cells of the other 15 words, holding the opposite value, leak cell(0, V_blb). Each latch
+    node follows its bitline through the isolation device, iso(V_latch, V_iso, V_bl), until
+    the iso line shuts it.
+
+    time: common time axis; wordline: V(t) of the far word line; isolation: V(t) of the iso
+    line, one row for each sense time.
+    """
+    isolation = np.atleast_2d(isolation)
+    codes = isolation.shape[0]
+    read_bl = np.full(codes, vdd)
+    other_bl = np.full(codes, vdd)
+    read_latch = np.full(codes, vdd)
+    other_latch = np.full(codes, vdd)
+    held = np.full(codes, np.nan)
+    sense_times = np.asarray(sense_times, float)
+
+    for step in range(len(time) - 1):
+        dt = time[step + 1] - time[step]
+        gate = isolation[:, step]
+        i_read = cell(np.full(codes, wordline[step]), read_bl)
+        i_leak = leaking_cells * cell(np.zeros(codes), other_bl)
+        i_iso_read = iso(read_latch, gate, read_bl)
+        i_iso_other = iso(other_latch, gate, other_bl)
+
+        read_bl = read_bl + dt * (i_iso_read - i_read) / c_bitline
+        other_bl = other_bl + dt * (i_iso_other - i_leak) / c_bitline
+        read_latch = read_latch - dt * i_iso_read / c_latch
+        other_latch = other_latch - dt * i_iso_other / c_latch
+
+        sensing = np.isnan(held) & (time[step + 1] >= sense_times)
+        held[sensing] = (other_latch - read_latch)[sensing]
+
+    if np.isnan(held).any():
+        raise ValueError("a sense time lies beyond the simulated window")
+    return held
+
+
+# read failure
+
+def q_function(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def failure_probability(split, offset_mean, offset_sigma, noise_rms):
+    """One bit, the stored value against which the mean offset works: the latch reads
+    wrong when offset and noise exceed the split."""
+    sigma = math.hypot(offset_sigma, noise_rms)
+    return q_function((split - abs(offset_mean)) / sigma)
+
+
+def calibration_code(splits, offset_mean):
+    """Code that calibration chooses with no mismatch: the first code whose split beats the
+    mean offset for both stored values, plus the guard, held at 15. None if no code passes."""
+    for code, split in enumerate(splits):
+        if split > abs(offset_mean):
+            return code, min(code + GUARD_CODES, LAST_CODE)
+    return None, None
+
+
+def kt_over_c(capacitance, temperature_c):
+    return math.sqrt(BOLTZMANN * (temperature_c + 273.15) / capacitance)
