@@ -14,7 +14,7 @@ SIM_CORNER = $(call corner_of,$(CORNER))
 SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
 
 .PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean \
-	mismatch crossings
+	mismatch crossings ctrl
 
 all: build
 
@@ -71,6 +71,11 @@ crossings: build
 	signoff sim signoff/yerlatch.toml drift --corner tt,ss_cold,ff_hot,sf_cold,fs_hot --at diagonal=1 \
 	    -j 2 --out build/crossings/drift_diagonal || status=1; \
 	exit $$status
+
+# the controller's Icarus bench and reset test, as signoff runs them
+ctrl:
+	$(PYTHON) benches/ctrl_bench.py --out build/ctrl/bench
+	$(PYTHON) benches/ctrl_bench.py --reset --out build/ctrl/reset
 
 generated:
 	$(PYTHON) tools/gen_netlists.py --check

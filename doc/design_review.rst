@@ -61,7 +61,7 @@ the sense path was then rebuilt as the second revision of the plan describes.
      - An asynchronous reset just after the edge switches the port mux and clears the code inside an access.
      - medium
      - Only ready and cal_fail fall at once. The mux select and the code change on the next falling edge.
-     - controller bench, not built yet (``signoff/pending``)
+     - ``ctrl_bench``: reset 250 ps into a write after ready, and at a random moment in mid-calibration
    * - R8
      - A minimum pass gate gives read-SNM sigma of about 42 mV, so mean minus three sigma misses 80 mV.
      - medium

@@ -71,7 +71,7 @@ drift and column_mc figures.
 | read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met, schematic (first cut's run; the bitcell has not changed) |
 | model_split_agreement | at most 15 % | | | | | | pending: model not built |
 | model_bit_failure (stretch) | at most 1 ppm | | | | | | pending: model not built |
-| controller_bench, controller_reset | 0 | | | | | | pending: not built |
+| controller_bench (failed checks), controller_reset (unknown outputs) | 0 | 0, 0 | | | | | met, logic (Controller) |
 | controller_route, _setup, _hold, _derate | | | | | | | pending: flow script not built |
 
 Rows of the project's own configuration:
@@ -220,6 +220,89 @@ configuration ended SIGNOFF PASS and the macro configuration SIGNOFF OPEN, every
 
 The planted fault's five se_codes runs took 266 s of wall time, and the column configuration under a minute.
 
+## Controller
+
+The controller (`rtl/yerlatch_ctrl.sv`) has its own Icarus benches around a behavioural core
+(`tb/core_model.sv`), apart from the macro runs. The core model's input latches are open while `clk` is low and
+close 350 ps after the rising edge, as the core's latches close on the buffered clock. `dout` changes 1.5 ns
+after the rising edge of a read and holds through writes and idle cycles. A bit read at a code below its threshold
+takes its value from the word read before, which is what a read with too little split picks up from the bitlines.
+Each bit takes the threshold of the pattern whose value it stores, so the two patterns can have different
+thresholds. The thresholds per corner are in `tb/core_thresholds.svh`: the first passing codes of the macro
+bench's calibration with the drawn column (runs of 2026-12-25), the same for both patterns. The error model's
+generated include can replace that file if it keeps the `corner_thresholds` task.
+
+`tb/ctrl_bench.sv` runs every check below for each set of thresholds (pattern A, pattern B): the five corners,
+(0, 0), (1, 1), (13, 13), (14, 14), (15, 15), (2, 6), (6, 2), (13, 15), (15, 13), and sets where no code passes
+for either pattern, for pattern B alone and for pattern A alone. Each set calibrates three times: after a plain
+reset, after a reset at a random moment in mid-calibration, and after a reset 250 ps into a write of word 3
+after ready. Before ready the bench drives accesses to words 1 to 14 with other data and changes them at random
+moments. After each ready it writes words 1 to 14 and reads them back. Every random choice comes from a fixed
+seed.
+
+| check | what it shows |
+|---|---|
+| search from code 0 in steps of one, both patterns | the reads of word 15 go A0, A1 up to the first pass kA, then B from kA up to its first pass, and word 15 holds each pattern while it is read |
+| dummy read of word 0 before each read of word 15 | every read of word 15 follows a read of word 0 at the same code, one cycle earlier |
+| held code is the first passing code plus two | `code` and `cal_code` are the first code where both patterns pass plus two, at most 15, and 15 when none passes |
+| cal_fail rises with ready when no code passes | `cal_fail` is high at ready, rising at the same moment, when a pattern never passes |
+| cal_fail stays low when a code passes | `cal_fail` never rises in a set where both patterns pass |
+| ready within 64 rising edges of reset release | the specification's calibration bound, for every set and every reset |
+| no user access reaches the core before ready | before ready the core sees only reads of words 0 and 15 and writes of the two patterns |
+| port passes user accesses after ready | after ready the core's `cs`, `we`, `addr` and `din` equal the user's at every rising edge |
+| code held after ready | the code does not move in use |
+| user reads back at the held code | words written after ready read back (sets where a code passes) |
+| core inputs move only at a falling edge | every change of the core's inputs and `code` happens at a falling edge of `clk` |
+| no core input change in the high phase | nothing moves the core's inputs between the rising and the falling edge, so no access is torn |
+| ready and cal_fail drop at once on reset | both flags are low 1 ps after `rst_n` falls |
+| port mux and code wait for the falling edge | after `rst_n` falls the core's inputs keep their values until the next falling edge |
+| port mux and code reset at the falling edge | at that falling edge the calibration engine takes the port and the code returns to 0 |
+| words 1 to 14 keep their data | after every calibration the words that calibration does not use hold the data last written, including the write that a reset interrupted |
+
+The reset test (`tb/ctrl_reset.sv`) holds `rst_n` low from time zero with the clock running and every user input
+at X, releases it after four cycles, calibrates at the tt thresholds and makes four user accesses after ready.
+Each of the 32 output bits is sampled every 100 ps from 1 ps after the first falling clock edge, and
+`unknown_outputs` counts the bits that are X or Z at one sample or more. `rst_n` falls from X at time zero, so
+the asynchronous clears see a reset as they do at power-up. Held at 0 with no edge, the reset synchroniser would
+stay X until the first falling clock edge, and the engine's registers, which reset from it, until the second.
+
+`benches/ctrl_bench.py` compiles either bench with `iverilog -g2012`, runs it with `vvp` and prints its figures
+(`--reset` selects the reset test). It exits non-zero when the bench does not compile or run, when the summary
+line is missing or garbled, or when the summary's count differs from the failures that the log lists. signoff
+runs it as the command benches `ctrl_bench` and `ctrl_reset`, with no corners.
+
+Results of `make ctrl` and `signoff sim signoff/yerlatch.toml ctrl_bench` (and `ctrl_reset`), 2026-12-25. The two
+benches together take about 1.5 s with compilation:
+
+| bench | figure | limit |
+|---|---|---|
+| ctrl_bench | 0 failures in 9971 checks | 0 |
+| ctrl_reset | 0 unknown outputs, 2750 samples | 0 |
+
+Codes held in the same run, with the rising edges from release to ready over the three calibrations of each set
+(one more when the release falls in the low phase):
+
+| thresholds (A, B) | code held | cal_fail | rising edges to ready |
+|---|---|---|---|
+| tt (3, 3) | 5 | 0 | 18 to 19 |
+| ss_cold (1, 1) | 3 | 0 | 14 to 15 |
+| ff_hot (4, 4) | 6 | 0 | 20 |
+| sf_cold (0, 0) | 2 | 0 | 12 to 13 |
+| fs_hot (4, 4) | 6 | 0 | 20 to 21 |
+| (0, 0), (1, 1) | 2, 3 | 0 | 12 to 15 |
+| (13, 13), (14, 14), (15, 15) | 15 | 0 | 38 to 43 |
+| (2, 6), (6, 2) | 8 | 0 | 24 to 25 |
+| (13, 15), (15, 13) | 15 | 0 | 42 to 43 |
+| no code passes (both, B alone, A alone) | 15 | 1 | 37 to 43 |
+
+The planted fault `tests/faults/ctrl_guard_one.patch` adds one code of guard in place of two. signoff's faults
+check caught it through controller_bench (870 failed checks) on 2026-12-25, in `signoff run --only spec,faults`
+of a configuration that held only the locked limits, the two controller benches and the fault, because the
+faults check on `signoff/yerlatch.toml` also reruns every spec row, the macro benches included, for its clean
+comparison. The tests apply two more patches to copies: `ctrl_engine_rising.patch` (the engine on the rising
+edge) must fail the edge checks, and `ctrl_addr_unreset.patch` (the engine's address out of the reset) must give
+4 unknown outputs.
+
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and
@@ -253,6 +336,7 @@ listed in `signoff/pending` with its reason.
 | `make crossings` | each block's shortest benches at ss 1.95 V -40 C and ff 1.6 V 125 C, and drift on the other diagonal |
 | `make mismatch` | column_mc with 30 fixed-seed samples at every corner |
 | `make model` | not built yet; it stops with a message |
+| `make ctrl` | the controller's bench and reset test in Icarus, as signoff runs them |
 
 ## Layout of the repository
 
@@ -262,7 +346,7 @@ listed in `signoff/pending` with its reason.
 | `layout/` | the column's layout script and the picture renderer |
 | `benches/` | ngspice decks and their measurement scripts |
 | `rtl/` | the controller |
-| `tb/` | the macro bench's sequencer and its `d_cosim` wrapper |
+| `tb/` | the macro bench's sequencer and its `d_cosim` wrapper, the controller's bench, reset test and core model |
 | `tools/` | the sizing-table generator, the kit header writer and the netlist generator |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
 | `doc/` | datasheet, sense amplifier, design review, design failures, layout picture |
