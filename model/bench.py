@@ -16,7 +16,7 @@ import yerlatch_model as model  # noqa: E402
 ROOT = pathlib.Path.cwd()
 HERE = pathlib.Path(__file__).resolve().parent
 AGREEMENT_FLOOR_MV = 30
-TIMING_CODES = (0, 1, 2, 4, 8, 12, 15)
+TIMING_CODES = tuple(range(16))
 
 
 class BenchError(Exception):
@@ -126,7 +126,7 @@ def timing(folder, vdd):
     return runs
 
 
-def model_splits(runs, cell, iso, c_bl, c_latch, vdd, step=0.5e-12):
+def model_splits(runs, cell, iso, c_bl, c_latch, vdd, start_levels, step=0.5e-12):
     first, last = runs[0], runs[15]
     start = first["edge"]
     iso_starts = model.sense_delays({code: runs[code]["iso_start"] for code in runs})
@@ -140,7 +140,8 @@ def model_splits(runs, cell, iso, c_bl, c_latch, vdd, step=0.5e-12):
         moved = np.interp(time - shift, first["time"], first["iso"])
         low = np.interp(time, last["time"], last["iso"])
         isolation.append(np.where(time - shift >= first["iso_start"] - 30e-12, moved, low))
-    splits = model.read_split(time, wordline, np.array(isolation), se_times, cell, iso, c_bl, c_latch, vdd)
+    splits = model.read_split(time, wordline, np.array(isolation), se_times, cell, iso, c_bl, c_latch,
+                              start_levels["bitline"], start_levels["latch"])
     return splits, iso_starts - start, se_times - start
 
 
@@ -194,10 +195,12 @@ def main():
     run_deck("iso_current", env, names)
     caps = run_deck("capacitance", env, names, {"BITLINE": "xcol.bl", "LATCH": names["latch"]})
     run_deck("timing", env, names)
-    found = dict(re.findall(r"^(c_bl_ff|c_latch_ff|c_open_ff) (\S+)", caps, re.M))
-    if set(found) != {"c_bl_ff", "c_latch_ff", "c_open_ff"}:
+    keys = ("c_bl_ff", "c_latch_ff", "c_open_ff", "bl_start", "latch_start")
+    found = dict(re.findall(r"^(\w+) (\S+)$", caps, re.M))
+    if not set(keys) <= set(found):
         raise BenchError("capacitance: a figure is missing")
-    c_bl, c_latch, c_open = (float(found[key]) * 1e-15 for key in ("c_bl_ff", "c_latch_ff", "c_open_ff"))
+    c_bl, c_latch, c_open = (float(found[key]) * 1e-15 for key in keys[:3])
+    start = {"bitline": float(found["bl_start"]), "latch": float(found["latch_start"])}
 
     # the open isolation device's channel, half on each of its sides
     channel = c_open - c_bl - c_latch
@@ -212,7 +215,7 @@ def main():
     cell = cell_table(folder, vdd)
     iso = iso_table(folder)
     runs = timing(folder, vdd)
-    splits, iso_delays, se_delays = model_splits(runs, cell, iso, c_bl, c_latch, vdd)
+    splits, iso_delays, se_delays = model_splits(runs, cell, iso, c_bl, c_latch, vdd, start)
     offset_mean, offset_sigma = offsets(env["SIGNOFF_CORNER"])
     failures = [model.failure_probability(split, offset_mean, offset_sigma, noise_rms) for split in splits]
     first, chosen = model.calibration_code(splits, offset_mean)
@@ -233,6 +236,8 @@ def main():
     print(f"c_bitline_ff = {c_bl * 1e15:.2f}")
     print(f"c_latch_ff = {c_latch * 1e15:.2f}")
     print(f"c_channel_ff = {channel * 1e15:.2f}")
+    print(f"bitline_start_v = {start['bitline']:.3f}")
+    print(f"latch_start_v = {start['latch']:.3f}")
     print(f"latch_noise_uv = {noise_rms * 1e6:.1f}")
     print(f"unit_delay_ps = {(se_delays[15] - se_delays[0]) / 15 * 1e12:.2f}")
     print(f"split_error_pct = {agreement(splits, measured):.2f}")

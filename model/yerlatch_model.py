@@ -81,11 +81,12 @@ class Grid3:
 
 def sense_delays(times, codes=range(LAST_CODE + 1)):
     """Sense moment of every code from simulated moments of code 0, of each bit alone and of
-    a few codes of several bits.
+    any codes of several bits that were simulated.
 
     Each set bit adds its capacitor to the starved node, and the delay that a bit adds alone
-    measures its load. The delay grows faster than the load (24 ps more than the sum at code
-    12 at tt), so a code's delay is interpolated against its load on the simulated codes.
+    measures its load. The gate capacitors and the keeper make the delay grow faster than
+    that load (16 ps more than the sum at code 6 at tt), so a code's delay is interpolated
+    against its load on the simulated codes.
     times: {code: moment}, with at least the codes 0, 1, 2, 4 and 8
     """
     start = times[0]
@@ -99,7 +100,8 @@ def sense_delays(times, codes=range(LAST_CODE + 1)):
 
 # bitline development
 
-def read_split(time, wordline, isolation, sense_times, cell, iso, c_bitline, c_latch, vdd, leaking_cells=15):
+def read_split(time, wordline, isolation, sense_times, cell, iso, c_bitline, c_latch, bitline_start, latch_start,
+               leaking_cells=15):
     """Latch split at each sense time, by forward Euler on both sides of the column.
 
     The selected cell draws cell(V_wl, V_bl) from the read bitline; on the other bitline the
@@ -108,14 +110,15 @@ def read_split(time, wordline, isolation, sense_times, cell, iso, c_bitline, c_l
     the iso line shuts it.
 
     time: common time axis; wordline: V(t) of the far word line; isolation: V(t) of the iso
-    line, one row for each sense time.
+    line, one row for each sense time. The nodes start where the release of precharge and the
+    opening of isolation leave them, a little below vdd.
     """
     isolation = np.atleast_2d(isolation)
     codes = isolation.shape[0]
-    read_bl = np.full(codes, vdd)
-    other_bl = np.full(codes, vdd)
-    read_latch = np.full(codes, vdd)
-    other_latch = np.full(codes, vdd)
+    read_bl = np.full(codes, float(bitline_start))
+    other_bl = np.full(codes, float(bitline_start))
+    read_latch = np.full(codes, float(latch_start))
+    other_latch = np.full(codes, float(latch_start))
     held = np.full(codes, np.nan)
     sense_times = np.asarray(sense_times, float)
 
