@@ -14,7 +14,7 @@ SIM_CORNER = $(call corner_of,$(CORNER))
 SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
 
 .PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean \
-	mismatch crossings
+	mismatch crossings flow flow-png
 
 all: build
 
@@ -50,6 +50,14 @@ layout: build/layout/column.gds
 # the picture needs KLayout's Python module, which $(PYTHON_EXE) has
 layout-png: build/layout/column.gds
 	$${PYTHON_EXE:?the picture needs PYTHON_EXE with the klayout module} layout/render.py build/layout/column.gds doc/column_layout.png
+
+# the controller through the kit's stock OpenROAD flow on two threads, in build/flow/ctrl
+flow:
+	$(PYTHON) benches/ctrl_flow.py --work build/flow/ctrl
+
+flow-png:
+	$${PYTHON_EXE:?the picture needs PYTHON_EXE with the klayout module} layout/ctrl_render.py \
+	    build/flow/ctrl/results/sky130hd/yerlatch_ctrl/base/6_final.gds doc/ctrl_layout.png
 
 build/layout/column.gds: layout/column.py cells/bitcell.spice cells/precharge.spice cells/sense_amp.spice cells/write_driver.spice
 	$(PYTHON) layout/column.py --out $@

@@ -220,11 +220,57 @@ configuration ended SIGNOFF PASS and the macro configuration SIGNOFF OPEN, every
 
 The planted fault's five se_codes runs took 266 s of wall time, and the column configuration under a minute.
 
+## Controller implementation
+
+The controller (`rtl/yerlatch_ctrl.sv`) is placed and routed by the kit's stock OpenROAD flow (platform
+sky130hd) from `flow/yerlatch_ctrl/config.mk` and `flow/yerlatch_ctrl/constraint.sdc`. The flow repairs and
+reports the slow corner (ss, 1.6 V, -40 C) and the fast corner (ff, 1.95 V, -40 C) together, with a clock of
+10 ns and a derate of 0.95 early and 1.05 late. `benches/ctrl_flow.py` runs the flow through routing and the final
+report, then times the routed design with its extracted parasitics at both corners in its own OpenROAD session.
+It prints the detailed router's final violation count, the worst setup and hold slack over both corners, and the
+derate that the session holds. `make lvs` of the flow is not run, because it fails as installed. The flow's
+KLayout DRC is not run either.
+
+The SDC places the controller between a user's flops and the core:
+
+| ports | delay | max (ns) | min (ns) | reason |
+|---|---|---|---|---|
+| `rst_n`, `cs`, `we`, `addr`, `din` | input, after the rising edge | 3.0 | 0.15 | a user's flops |
+| `core_dout` | input, after the rising edge | 5.0 | 0.5 | the output latch, within the specification's access time |
+| `core_cs`, `core_we`, `core_addr`, `core_din`, `code` | output, before the rising edge | 1.0 | -0.5 | the core's input latches and predecoders settle before `wl_en`, and hold past the core's clock buffer |
+| `ready`, `cal_fail`, `cal_code` | output, before the rising edge | 3.0 | 0 | a user's flops |
+
+The user inputs reach the core through the port multiplexer alone, so the flow inserts 22 hold buffers on those
+paths. The kit has no plain falling-edge flip-flop, so the falling-edge registers are rising-edge flip-flops
+behind 22 clock inverters.
+
+Results of `make flow` (`python3 benches/ctrl_flow.py --work build/flow/ctrl`) on 2026-12-25, two threads, 2.5
+minutes. `signoff sim signoff/yerlatch.toml ctrl_flow -j 2` on the same day gave the same four figures.
+
+| figure | slow | fast | worst | row limit |
+|---|---|---|---|---|
+| setup slack (ns) | 0.187 | 1.437 | 0.187 | at least 0 |
+| hold slack (ns) | 0.591 | 0.177 | 0.177 | at least 0 |
+| derate (%) | | | 5 | at least 5 |
+| routing violations | | | 0 | 0 |
+
+The worst setup path runs from the `ready` register to its port at the slow corner, and the worst hold path into
+the reset synchroniser's second stage at the fast corner. The routed controller holds 334 cells with 2486 um2 of
+cell area (26 flip-flops, 22 clock inverters, 3 clock buffers, 97 port, hold and repair buffers, 138 logic
+cells and 48 taps), 66 % of a 3771 um2 core, and 271 fill cells, on a die of 65.7 by 65.7 um. The flow's power
+report, with OpenSTA's default activity (0.1 transitions a clock period on each input, propagated through the
+logic), gives 0.219 mW at the slow corner and 0.323 mW at the fast corner, 2.2 and 3.2 pJ a
+100 MHz cycle. The clock tree and the registers take 82 % of it. The macro's read energy (the read_energy row)
+is measured with the controller as a digital model in `d_cosim`, so it leaves the controller out.
+
+`make flow-png` draws `doc/ctrl_layout.png` from the routed GDS.
+
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off command), ngspice 45 with XSPICE and
-Icarus `d_cosim` (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, and Python 3 with the packages in
-`requirements.txt` (gdstk draws the column). Install the Python packages first:
+Icarus `d_cosim` (`ivlng`), Icarus Verilog 13, Yosys with `read_slang`, OpenROAD and KLayout, and Python 3 with
+the packages in `requirements.txt` (gdstk draws the column). The controller's flow needs OpenROAD-flow-scripts in
+`$FLOW_HOME` and the kit in `$PDK_ROOT`. Install the Python packages first:
 
     python3 -m pip install -r requirements.txt
 
@@ -250,6 +296,8 @@ listed in `signoff/pending` with its reason.
 | `make test` | short tests, sign-off and the pending list |
 | `make layout` | draws the column (`layout/column.py`, gdstk) and runs the column configuration's drc, lvs and pex |
 | `make layout-png` | redraws `doc/column_layout.png` (needs `PYTHON_EXE` with KLayout's Python module) |
+| `make flow` | the controller through the kit's stock OpenROAD flow in `build/flow/ctrl`, with its slacks and routing violations |
+| `make flow-png` | redraws `doc/ctrl_layout.png` from the last `make flow` (needs `PYTHON_EXE` with KLayout's Python module) |
 | `make crossings` | each block's shortest benches at ss 1.95 V -40 C and ff 1.6 V 125 C, and drift on the other diagonal |
 | `make mismatch` | column_mc with 30 fixed-seed samples at every corner |
 | `make model` | not built yet; it stops with a message |
@@ -259,11 +307,12 @@ listed in `signoff/pending` with its reason.
 | folder | contents |
 |---|---|
 | `cells/` | one block a file; `array.spice` and `core.spice` are generated |
-| `layout/` | the column's layout script and the picture renderer |
+| `layout/` | the column's layout script and the picture renderers |
 | `benches/` | ngspice decks and their measurement scripts |
 | `rtl/` | the controller |
+| `flow/` | the controller's OpenROAD flow configuration and SDC |
 | `tb/` | the macro bench's sequencer and its `d_cosim` wrapper |
 | `tools/` | the sizing-table generator, the kit header writer and the netlist generator |
 | `signoff/` | the configuration, the copy of the locked limits and the pending list |
-| `doc/` | datasheet, sense amplifier, design review, design failures, layout picture |
+| `doc/` | datasheet, sense amplifier, design review, design failures, layout pictures |
 | `tests/` | short tests; inputs written here are in `tests/cases/` |

@@ -53,6 +53,13 @@ anywhere in range, and the two guard codes must cover that drift. The README giv
 such a drift at each process corner; where it is below 60 mV, a system that cannot bound the drift should reset
 the macro after a large change of supply or temperature.
 
+## Controller layout
+
+The controller is placed and routed by the kit's stock OpenROAD flow. Its area, power and slack are in the
+README's "Controller implementation" section.
+
+![Routed controller, every layer of the final GDS](ctrl_layout.png)
+
 ## Limits
 
 | row | limit |
