@@ -14,7 +14,7 @@ SIM_CORNER = $(call corner_of,$(CORNER))
 SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
 
 .PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean \
-	mismatch crossings ctrl flow flow-png
+	mismatch crossings ctrl flow flow-png thresholds offsets
 
 all: build
 
@@ -40,9 +40,24 @@ sim: build
 cal: sim
 	$(PYTHON) benches/macro_post.py --cal --vdd $(VDD) $$(find $(SIM_OUT) -name macro.raw | head -n 1)
 
+MODEL_OUT = build/model/$(SIM_CORNER)
+MODEL_CORNERS = tt,ss_cold,ff_hot,sf_cold,fs_hot
+
 model:
-	@echo "make model: the error model is not built yet (signoff/pending lists it)" >&2
-	@exit 1
+	signoff sim signoff/yerlatch.toml model --corner $(SIM_CORNER) --out $(MODEL_OUT)
+	@cat $(MODEL_OUT)/spec/model/$(SIM_CORNER)/model_table.txt
+
+# the controller bench's thresholds from the model at every corner
+thresholds:
+	signoff sim signoff/yerlatch.toml model --corner $(MODEL_CORNERS) -j 2 --out build/model/all
+	$(PYTHON) model/thresholds.py build/model/all/spec/model \
+	    --run "signoff sim signoff/yerlatch.toml model --corner $(MODEL_CORNERS), $$(date +%F)"
+
+# sense-amplifier offset mean and sigma for the model, 30 samples at every corner
+offsets:
+	signoff sim signoff/yerlatch.toml sa_offset --corner $(MODEL_CORNERS) --samples 30 -j 2 --out build/offsets
+	$(PYTHON) model/offsets.py build/offsets/spec/sa_offset \
+	    --run "signoff sim signoff/yerlatch.toml sa_offset --corner $(MODEL_CORNERS) --samples 30, $$(date +%F)"
 
 layout: build/layout/column.gds
 	signoff run signoff/column.toml --only drc,lvs,pex -j 2

@@ -85,24 +85,42 @@ def columns(path, count):
     return [data[:, 2 * i + 1] for i in range(count)], data[:, 0]
 
 
-def cell_table(folder, vdd):
+def sweep_axis(values, shape, axis, name):
+    """The swept values along one axis of a nested sweep, which must repeat on every other axis
+    and rise."""
+    grid = values.reshape(shape)
+    index = [0] * len(shape)
+    index[axis] = slice(None)
+    line = grid[tuple(index)]
+    if not np.allclose(grid, np.expand_dims(line, [i for i in range(len(shape)) if i != axis]), atol=1e-9) \
+            or np.any(np.diff(line) <= 0):
+        raise BenchError(f"{name}: not a regular sweep")
+    return line
+
+
+def cell_table(folder):
     (wordline, current), bitline = columns(folder / "cell_current", 2)
     points = int(round(math.sqrt(len(current))))
-    if points * points != len(current):
+    if points < 2 or points * points != len(current):
         raise BenchError(f"cell_current: {len(current)} points is not a square sweep")
-    shape = (points, points)
+
     # outer sweep is the word line, inner the bitline
-    return model.Grid2(wordline.reshape(shape)[:, 0], bitline.reshape(shape)[0], current.reshape(shape))
+    shape = (points, points)
+    return model.Grid2(sweep_axis(wordline, shape, 0, "cell_current"), sweep_axis(bitline, shape, 1, "cell_current"),
+                       current.reshape(shape))
 
 
 def iso_table(folder):
     (latch, gate, current), bitline = columns(folder / "iso_current", 3)
-    levels = np.unique(np.round(latch, 6))
-    points = int(round(math.sqrt(len(current) / len(levels))))
-    if points * points * len(levels) != len(current):
-        raise BenchError(f"iso_current: {len(current)} points for {len(levels)} latch levels")
-    shape = (len(levels), points, points)
-    return model.Grid3(levels, gate.reshape(shape)[0, :, 0], bitline.reshape(shape)[0, 0], current.reshape(shape))
+    levels = len(np.unique(np.round(latch, 6)))
+    points = int(round(math.sqrt(len(current) / levels)))
+    if points < 2 or levels < 2 or points * points * levels != len(current):
+        raise BenchError(f"iso_current: {len(current)} points for {levels} latch levels")
+
+    # latch level outermost, then the gate, then the bitline
+    shape = (levels, points, points)
+    return model.Grid3(sweep_axis(latch, shape, 0, "iso_current"), sweep_axis(gate, shape, 1, "iso_current"),
+                       sweep_axis(bitline, shape, 2, "iso_current"), current.reshape(shape))
 
 
 def crossing(time, values, level, after, rising=True):
@@ -126,7 +144,7 @@ def timing(folder, vdd):
     return runs
 
 
-def model_splits(runs, cell, iso, c_bl, c_latch, vdd, start_levels, step=0.5e-12):
+def model_splits(runs, cell, iso, c_bl, c_latch, start_levels, step=0.5e-12):
     first, last = runs[0], runs[15]
     start = first["edge"]
     iso_starts = model.sense_delays({code: runs[code]["iso_start"] for code in runs})
@@ -148,6 +166,11 @@ def model_splits(runs, cell, iso, c_bl, c_latch, vdd, start_levels, step=0.5e-12
 def far_reads(env, names, codes):
     output = run_deck("far_read", env, names, {"CODES": " ".join(str(c) for c in codes),
                                                "LATCH_B": names["latch_b"], "LATCH": names["latch"]})
+    return parse_far_reads(output, codes)
+
+
+def parse_far_reads(output, codes):
+    """Latch split at sense-enable of each code, from the far_read lines of the deck's log."""
     reads = {}
     for line in output.splitlines():
         fields = line.split()
@@ -155,8 +178,11 @@ def far_reads(env, names, codes):
             continue
         if len(fields) != 9:
             raise BenchError(f"far_read: garbled line {line!r}")
-        code = int(fields[1])
-        edge, iso_start, fire, latch, latch_b = (float(v) for v in fields[2:7])
+        try:
+            code = int(fields[1])
+            edge, iso_start, fire, latch, latch_b = (float(v) for v in fields[2:7])
+        except ValueError:
+            raise BenchError(f"far_read: garbled line {line!r}") from None
         if min(edge, iso_start, fire) <= 0:
             raise BenchError(f"far_read: an edge was not found at code {code}")
         reads[code] = abs(latch - latch_b)
@@ -166,8 +192,7 @@ def far_reads(env, names, codes):
     return reads
 
 
-def offsets(corner):
-    path = HERE / "sa_offset.csv"
+def offsets(corner, path=HERE / "sa_offset.csv"):
     with open(path) as table:
         for row in csv.DictReader(line for line in table if not line.startswith("#")):
             if row["corner"] == corner:
@@ -212,10 +237,10 @@ def main():
     noise_rms = float(found[0]) * 1e-6
 
     # model
-    cell = cell_table(folder, vdd)
+    cell = cell_table(folder)
     iso = iso_table(folder)
     runs = timing(folder, vdd)
-    splits, iso_delays, se_delays = model_splits(runs, cell, iso, c_bl, c_latch, vdd, start)
+    splits, iso_delays, se_delays = model_splits(runs, cell, iso, c_bl, c_latch, start)
     offset_mean, offset_sigma = offsets(env["SIGNOFF_CORNER"])
     failures = [model.failure_probability(split, offset_mean, offset_sigma, noise_rms) for split in splits]
     first, chosen = model.calibration_code(splits, offset_mean)
@@ -227,7 +252,8 @@ def main():
     rows = ["code  iso_ps  se_ps  model_mv  transistor_mv  fail_ppm"]
     for code, split in enumerate(splits):
         transistor = f"{measured[code] * 1e3:13.1f}" if code in measured else " " * 13
-        mark = "  chosen" if code == chosen else ""
+        mark = "  first" if code == first else ""
+        mark += "  chosen" if code == chosen else ""
         rows.append(f"{code:4d} {iso_delays[code] * 1e12:7.1f} {se_delays[code] * 1e12:6.1f} {split * 1e3:9.1f}"
                     f" {transistor} {failures[code] * 1e6:9.3g}{mark}")
     (folder / "model_table.txt").write_text("\n".join(rows) + "\n")
@@ -243,7 +269,8 @@ def main():
     print(f"split_error_pct = {agreement(splits, measured):.2f}")
     if chosen is None:
         print("no code beats the mean offset; bit_fail_ppm is taken at code 15")
-        chosen = 15
+        first, chosen = 16, 15
+    print(f"first_code = {first}")
     print(f"model_code = {chosen}")
     print(f"bit_fail_ppm = {failures[chosen] * 1e6:.4g}")
 

@@ -95,7 +95,13 @@ def sense_delays(times, codes=range(LAST_CODE + 1)):
         return sum(times[bit] - start for bit in (1, 2, 4, 8) if code & bit)
 
     loads, delays = zip(*sorted((load(code), times[code] - start) for code in times))
-    return np.array([start + np.interp(load(code), loads, delays) for code in codes])
+
+    def delay(code):
+        # past the heaviest simulated code each added load adds its own delay
+        extra = max(load(code) - loads[-1], 0.0)
+        return np.interp(load(code), loads, delays) + extra
+
+    return np.array([start + delay(code) for code in codes])
 
 
 # bitline development
