@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: the levels above the leaf blocks and the macro bench harness."""
+"""Types out the regular netlists: the levels above the leaf blocks, the macro bench harness and its
+power-up states."""
 
 import pathlib
 import sys
@@ -112,8 +113,13 @@ def harness():
     for bit in range(BITS):
         lines.append(f"cdout{bit} dout{bit} 0 5f")
         lines.append(f"xnext{bit} dout{bit} 0 0 vdd_bench vdd_bench next{bit} sky130_fd_sc_hd__buf_1")
+    lines += ["", ".include $ROOT/benches/macro_states.sp", ""]
+    return "\n".join(lines)
+
+
+def states():
     # the columns are the drawn one, extracted flat, so a cell's node xcell3/q is named xcell3_q
-    lines += ["", "* power-up cell states"]
+    lines = [BANNER, "", "* power-up cell states"]
     for word in range(WORDS):
         for bit in range(BITS):
             high = (initial_word(word) >> bit) & 1
@@ -128,7 +134,8 @@ def harness():
 def main(argv=None):
     outputs = {ROOT / "cells" / "array.spice": array(),
                ROOT / "cells" / "core.spice": core(),
-               ROOT / "benches" / "macro_harness.sp": harness()}
+               ROOT / "benches" / "macro_harness.sp": harness(),
+               ROOT / "benches" / "macro_states.sp": states()}
     if "--check" in (argv if argv is not None else sys.argv[1:]):
         stale = [path.relative_to(ROOT) for path, text in outputs.items()
                  if not path.exists() or path.read_text() != text]
