@@ -13,8 +13,12 @@ corner_of = $(or $(filter $(1),tt ss_cold ff_hot sf_cold fs_hot),$(patsubst tt,t
 SIM_CORNER = $(call corner_of,$(CORNER))
 SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
 
+# run folders of se_codes and model at the five corners, for the datasheet plots
+SE_CODES_RUNS ?= build/se_codes
+MODEL_RUNS ?= build/model
+
 .PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean \
-	mismatch crossings ctrl flow flow-png
+	mismatch crossings ctrl flow flow-png plots
 
 all: build
 
@@ -84,6 +88,10 @@ crossings: build
 ctrl:
 	$(PYTHON) benches/ctrl_bench.py --out build/ctrl/bench
 	$(PYTHON) benches/ctrl_bench.py --reset --out build/ctrl/reset
+
+# the datasheet plots in doc/, drawn from se_codes and model runs that already exist
+plots:
+	$(PYTHON) tools/plots.py --se-codes $(SE_CODES_RUNS) --model $(MODEL_RUNS) --out doc
 
 generated:
 	$(PYTHON) tools/gen_netlists.py --check
