@@ -15,7 +15,7 @@ SIM_OUT = build/sim/$(SIM_CORNER)_$(VDD)V_$(T)C
 
 # run folders of se_codes and model at the five corners, for the datasheet plots
 SE_CODES_RUNS ?= build/se_codes
-MODEL_RUNS ?= build/model
+MODEL_RUNS ?= build/model/all
 
 .PHONY: all build sim cal model layout layout-png tables netlists generated test unit signoff clean \
 	mismatch crossings ctrl flow flow-png thresholds offsets plots

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
 requirements and the plan alone. Each finding below comes with its failing case, the fix that the design
 carries, and the test or run that covers it. R1 to R10 came from the first round. R11 to R20 came from the
 second, after the first cut had run at five corners and its waveforms had been read at the calibrated codes;
-the sense path was then rebuilt as the second revision of the plan describes.
+the sense path was then rebuilt as the second revision of the plan describes. R25 to R28 came with the error
+model, the controller's own benches and its flow.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +199,39 @@ the sense path was then rebuilt as the second revision of the plan describes.
        is 3 mV or less, and ``split_at_sense`` stays open there.
      - ``split_at_sense`` and ``calibration_searches`` rows (macro bench); ``make cal`` lists the calibration
        reads' splits
+   * - R25
+     - The starved stage's delay is not additive over the code's bits: at tt code 6 senses 16 ps and code 15
+       50 ps later than the sum of their bits' single delays, the gate capacitors and the keeper making the
+       delay grow faster than the load. A model with a linear delay law, or with bits added, puts the onset
+       codes early and was 24 % off the transistors at tt.
+     - medium
+     - The model bench simulates the timing path at every code and the model takes each code's iso edge and
+       se moment from it. The uneven delay also shapes the uneven code steps (``code_step`` rows).
+     - model bench (``split_error_pct``); ``code_step`` and ``code_step_largest`` rows
+   * - R26
+     - With the core-side outputs due 2 ns before the rising edge the routed controller missed setup by
+       0.12 ns at the slow corner. The core's input latches (0.7 ns from D to Q at the slow library corner)
+       and predecoders (0.3 ns) must settle before ``wl_en``, about 0.5 ns after the edge, so 2 ns asked more
+       than the core needs.
+     - low
+     - The SDC gives the core-side outputs 1.0 ns before the rising edge and 0.5 ns of hold after it, and the
+       datasheet states the same budgets for the core's inputs. They have not been measured on the core's
+       transistors at each corner.
+     - ``controller_setup`` and ``controller_hold`` rows (ctrl_flow)
+   * - R27
+     - Before the first falling clock edge after power-up the calibration engine's registers, which reset
+       from the synchronised reset, hold no defined value, so the core may see a random access in the first
+       cycle while ``rst_n`` is low.
+     - low
+     - None: the array holds no user data before calibration, which rewrites words 0 and 15, and ``ready``
+       and ``cal_fail`` clear at once. The reset test counts unknown outputs from the first falling edge.
+     - ``controller_reset`` row (ctrl_reset)
+   * - R28
+     - The model bench first compared the model with the transistors at six codes and met its row at every
+       corner, while at sf_cold code 3, outside those six, the transistors give 39.4 mV against 28.4 mV. At the
+       onset the latch split comes mostly from the isolation pair's charge as iso rises, which the model
+       underestimates.
+     - medium
+     - The bench reads every code on transistors. The onset error is open (``model_split_agreement`` in
+       ``signoff/pending``, doc/failures.md).
+     - model bench, every code at five corners

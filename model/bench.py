@@ -133,6 +133,28 @@ def crossing(time, values, level, after, rising=True):
     raise BenchError(f"no crossing of {level:.3f} V after {after:.3e} s")
 
 
+class Curve:
+    """C(V) from a constant-current discharge, held flat beyond its ends."""
+
+    def __init__(self, levels, values):
+        self.levels = np.asarray(levels)[::-1]
+        self.values = np.asarray(values)[::-1]
+        self.top = self.levels[-1]
+
+    def __call__(self, voltage):
+        return np.interp(voltage, self.levels, self.values)
+
+
+def discharge_curves(folder, channel, sink=10e-6, start=0.52e-9):
+    curves = []
+    for node in ("bitline", "latch"):
+        (voltage,), time = columns(folder / f"discharge_{node}", 1)
+        after = time >= start
+        levels, values = model.capacitance_curve(time[after], voltage[after], sink)
+        curves.append(Curve(levels, values + channel / 2))
+    return curves
+
+
 def timing(folder, vdd):
     runs = {}
     for code in TIMING_CODES:
@@ -144,7 +166,7 @@ def timing(folder, vdd):
     return runs
 
 
-def model_splits(runs, cell, iso, c_bl, c_latch, start_levels, step=0.5e-12):
+def model_splits(runs, cell, iso, c_bl, c_latch, c_channel, start_levels, coupling, step=0.5e-12):
     first, last = runs[0], runs[15]
     start = first["edge"]
     iso_starts = model.sense_delays({code: runs[code]["iso_start"] for code in runs})
@@ -159,7 +181,8 @@ def model_splits(runs, cell, iso, c_bl, c_latch, start_levels, step=0.5e-12):
         low = np.interp(time, last["time"], last["iso"])
         isolation.append(np.where(time - shift >= first["iso_start"] - 30e-12, moved, low))
     splits = model.read_split(time, wordline, np.array(isolation), se_times, cell, iso, c_bl, c_latch,
-                              start_levels["bitline"], start_levels["latch"])
+                              start_levels["bitline"], start_levels["latch"], c_channel,
+                              coupling["bitline"], coupling["latch"])
     return splits, iso_starts - start, se_times - start
 
 
@@ -218,18 +241,20 @@ def main():
     # block simulations
     run_deck("cell_current", env, names)
     run_deck("iso_current", env, names)
-    caps = run_deck("capacitance", env, names, {"BITLINE": "xcol.bl", "LATCH": names["latch"]})
+    caps = run_deck("capacitance", env, names, {"BITLINE_B": "xcol.blb", "BITLINE": "xcol.bl",
+                                                 "LATCH_B": names["latch_b"], "LATCH": names["latch"]})
     run_deck("timing", env, names)
-    keys = ("c_bl_ff", "c_latch_ff", "c_open_ff", "bl_start", "latch_start")
+    keys = ("c_bl_ff", "c_latch_ff", "c_open_ff", "bl_start", "latch_start", "k_bitline", "k_latch")
     found = dict(re.findall(r"^(\w+) (\S+)$", caps, re.M))
     if not set(keys) <= set(found):
         raise BenchError("capacitance: a figure is missing")
     c_bl, c_latch, c_open = (float(found[key]) * 1e-15 for key in keys[:3])
     start = {"bitline": float(found["bl_start"]), "latch": float(found["latch_start"])}
+    coupling = {"bitline": float(found["k_bitline"]), "latch": float(found["k_latch"])}
 
-    # the open isolation device's channel, half on each of its sides
+    # the open isolation device's channel, half on each of its sides, over C(V) of each node
     channel = c_open - c_bl - c_latch
-    c_bl, c_latch = c_bl + channel / 2, c_latch + channel / 2
+    c_bl_curve, c_latch_curve = discharge_curves(folder, channel)
     noise = run_deck("latch_noise", env, names, {"BITLINE_CAP": f"{c_bl:.4g}"})
     found = re.findall(r"^latch_noise_uv (\S+)", noise, re.M)
     if len(found) != 1:
@@ -240,14 +265,19 @@ def main():
     cell = cell_table(folder)
     iso = iso_table(folder)
     runs = timing(folder, vdd)
-    splits, iso_delays, se_delays = model_splits(runs, cell, iso, c_bl, c_latch, start)
+    splits, iso_delays, se_delays = model_splits(runs, cell, iso, c_bl_curve, c_latch_curve, channel, start, coupling)
     offset_mean, offset_sigma = offsets(env["SIGNOFF_CORNER"])
     failures = [model.failure_probability(split, offset_mean, offset_sigma, noise_rms) for split in splits]
     first, chosen = model.calibration_code(splits, offset_mean)
 
     # transistors
-    compared = sorted({0, 4, 8, 12, 15} | ({chosen} if chosen is not None else set()))
+    # codes that the model leaves under 3 mV are not read, as long as the lowest code read is
+    # still under 30 mV on transistors, so no code that the row covers is skipped
+    compared = [code for code, split in enumerate(splits) if split >= 3e-3 or code == model.LAST_CODE]
+    compared = list(range(max(compared[0] - 1, 0), model.LAST_CODE + 1))
     measured = far_reads(env, names, compared)
+    if compared[0] > 0 and measured[compared[0]] * 1e3 >= AGREEMENT_FLOOR_MV:
+        raise BenchError(f"code {compared[0]}, the lowest read, already has 30 mV on transistors")
 
     rows = ["code  iso_ps  se_ps  model_mv  transistor_mv  fail_ppm"]
     for code, split in enumerate(splits):
@@ -261,7 +291,10 @@ def main():
 
     print(f"c_bitline_ff = {c_bl * 1e15:.2f}")
     print(f"c_latch_ff = {c_latch * 1e15:.2f}")
+    print(f"c_bitline_low_ff = {c_bl_curve(0.5 * c_bl_curve.top) * 1e15:.2f}")
     print(f"c_channel_ff = {channel * 1e15:.2f}")
+    print(f"bitline_coupling = {coupling['bitline']:.4f}")
+    print(f"latch_coupling = {coupling['latch']:.4f}")
     print(f"bitline_start_v = {start['bitline']:.3f}")
     print(f"latch_start_v = {start['latch']:.3f}")
     print(f"latch_noise_uv = {noise_rms * 1e6:.1f}")

@@ -3,12 +3,12 @@ timing path alone with the far column as its loads
 .csparam vdd={vdd}
 .include $ROOT/benches/timing_path.sp
 
-* far column's own loads: two pass gates on each rising word line, its isolation pair, its
-* footer, precharge and latch precharge gates, write-driver enables
-xcol_on0 vss wl0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42
-xcol_off0 vdd wl0 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42
-xcol_on15 vss wl15 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42
-xcol_off15 vdd wl15 vdd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.061 as=0.122 pd=1.13 ps=1.42
+* far column's own loads: a cell on each rising word line, its bitlines precharged, since a
+* pass gate whose source is a low cell node loads the word line less than one fully inverted;
+* its isolation pair, its footer, precharge and latch precharge gates, write-driver enables
+xcol_cell0 vdd vdd wl0 vdd vss bitcell
+xcol_cell15 vdd vdd wl15 vdd vss bitcell
+.nodeset v(xcol_cell0.q)=0 v(xcol_cell0.qb)={vdd} v(xcol_cell15.q)=0 v(xcol_cell15.qb)={vdd}
 xcol_iso vdd iso_far vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29 m=2
 xcol_foot vss se vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcol_pre vdd pre_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 m=4

@@ -107,7 +107,7 @@ def sense_delays(times, codes=range(LAST_CODE + 1)):
 # bitline development
 
 def read_split(time, wordline, isolation, sense_times, cell, iso, c_bitline, c_latch, bitline_start, latch_start,
-               leaking_cells=15):
+               c_channel=0.0, bitline_coupling=0.0, latch_coupling=0.0, leaking_cells=15):
     """Latch split at each sense time, by forward Euler on both sides of the column.
 
     The selected cell draws cell(V_wl, V_bl) from the read bitline; on the other bitline the
@@ -116,11 +116,21 @@ def read_split(time, wordline, isolation, sense_times, cell, iso, c_bitline, c_l
     the iso line shuts it.
 
     time: common time axis; wordline: V(t) of the far word line; isolation: V(t) of the iso
-    line, one row for each sense time. The nodes start where the release of precharge and the
+    line, one row for each sense time; c_bitline, c_latch: capacitance against the node's
+    voltage, since the junctions on a node change with its level. The nodes start where the release of precharge and the
     opening of isolation leave them, a little below vdd.
+
+    As iso rises, each isolation device's channel charge leaves through both its ends, half to
+    each, while the channel lasts. The channel of the side that fell lasts a shorter time, so the
+    latch gains split during the iso edge. The channel left is taken as the device's conductance
+    against that at a fully open gate.
+
+    Each node's change moves its complement by the coupling that a block simulation gives (the
+    drop of blb for a drop of bl, of latch_b for one of latch), which takes from the split.
     """
     isolation = np.atleast_2d(isolation)
     codes = isolation.shape[0]
+    c_bitline, c_latch = (c if callable(c) else (lambda v, c=c: c) for c in (c_bitline, c_latch))
     read_bl = np.full(codes, float(bitline_start))
     other_bl = np.full(codes, float(bitline_start))
     read_latch = np.full(codes, float(latch_start))
@@ -128,18 +138,31 @@ def read_split(time, wordline, isolation, sense_times, cell, iso, c_bitline, c_l
     held = np.full(codes, np.nan)
     sense_times = np.asarray(sense_times, float)
 
+    def channel_left(latch, gate, bitline):
+        source = np.maximum(latch, bitline)
+        open_current = iso(source, np.zeros_like(gate), source - 0.05)
+        return np.clip(iso(source, gate, source - 0.05) / open_current, 0.0, 1.0)
+
     for step in range(len(time) - 1):
         dt = time[step + 1] - time[step]
         gate = isolation[:, step]
+        rise = np.maximum(isolation[:, step + 1] - gate, 0.0)
         i_read = cell(np.full(codes, wordline[step]), read_bl)
         i_leak = leaking_cells * cell(np.zeros(codes), other_bl)
         i_iso_read = iso(read_latch, gate, read_bl)
         i_iso_other = iso(other_latch, gate, other_bl)
+        kick_read = 0.5 * c_channel * rise * channel_left(read_latch, gate, read_bl)
+        kick_other = 0.5 * c_channel * rise * channel_left(other_latch, gate, other_bl)
 
-        read_bl = read_bl + dt * (i_iso_read - i_read) / c_bitline
-        other_bl = other_bl + dt * (i_iso_other - i_leak) / c_bitline
-        read_latch = read_latch - dt * i_iso_read / c_latch
-        other_latch = other_latch - dt * i_iso_other / c_latch
+        step_read_bl = (dt * (i_iso_read - i_read) + kick_read) / c_bitline(read_bl)
+        step_other_bl = (dt * (i_iso_other - i_leak) + kick_other) / c_bitline(other_bl)
+        step_read_latch = (kick_read - dt * i_iso_read) / c_latch(read_latch)
+        step_other_latch = (kick_other - dt * i_iso_other) / c_latch(other_latch)
+
+        read_bl = read_bl + step_read_bl + bitline_coupling * step_other_bl
+        other_bl = other_bl + step_other_bl + bitline_coupling * step_read_bl
+        read_latch = read_latch + step_read_latch + latch_coupling * step_other_latch
+        other_latch = other_latch + step_other_latch + latch_coupling * step_read_latch
 
         sensing = np.isnan(held) & (time[step + 1] >= sense_times)
         held[sensing] = (other_latch - read_latch)[sensing]
@@ -169,6 +192,19 @@ def calibration_code(splits, offset_mean):
         if split > abs(offset_mean):
             return code, min(code + GUARD_CODES, LAST_CODE)
     return None, None
+
+
+def capacitance_curve(time, voltage, current, step=0.1):
+    """C(V) of a node discharged by a constant current: the current over the slope, averaged in
+    steps of voltage. Returns the levels, falling, and C at each."""
+    voltage = np.minimum.accumulate(np.asarray(voltage, float))
+    levels = np.arange(voltage.max() - step, voltage.min(), -step)
+    if len(levels) < 2:
+        raise ValueError("the discharge covers less than two steps of voltage")
+    falling = np.concatenate([[True], np.diff(voltage) < 0])
+    crossings = [np.interp(-level, -voltage[falling], np.asarray(time)[falling]) for level in levels]
+    capacitance = current * np.diff(crossings) / step
+    return (levels[:-1] + levels[1:]) / 2, capacitance
 
 
 def kt_over_c(capacitance, temperature_c):

@@ -5,7 +5,7 @@ task automatic corner_thresholds(input int corner, output string name, output in
     case (corner)
         0: begin name = "tt";      pattern_a = 4; pattern_b = 4; end
         1: begin name = "ss_cold"; pattern_a = 3; pattern_b = 3; end
-        2: begin name = "ff_hot";  pattern_a = 5; pattern_b = 5; end
+        2: begin name = "ff_hot";  pattern_a = 6; pattern_b = 6; end
         3: begin name = "sf_cold"; pattern_a = 3; pattern_b = 3; end
         4: begin name = "fs_hot";  pattern_a = 5; pattern_b = 5; end
         default: $fatal(1, "no corner %0d", corner);

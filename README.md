@@ -228,9 +228,9 @@ close 350 ps after the rising edge, as the core's latches close on the buffered 
 after the rising edge of a read and holds through writes and idle cycles. A bit read at a code below its threshold
 takes its value from the word read before, which is what a read with too little split picks up from the bitlines.
 Each bit takes the threshold of the pattern whose value it stores, so the two patterns can have different
-thresholds. The thresholds per corner are in `tb/core_thresholds.svh`: the first passing codes of the macro
-bench's calibration with the drawn column (runs of 2026-12-25), the same for both patterns. The error model's
-generated include can replace that file if it keeps the `corner_thresholds` task.
+thresholds. The thresholds per corner are in `tb/core_thresholds.svh`, which `make thresholds` generates from the
+error model at the five corners: the first code whose modelled split beats the mean offset, the same for both
+patterns.
 
 `tb/ctrl_bench.sv` runs every check below for each set of thresholds (pattern A, pattern B): the five corners,
 (0, 0), (1, 1), (13, 13), (14, 14), (15, 15), (2, 6), (6, 2), (13, 15), (15, 13), and sets where no code passes
@@ -383,7 +383,10 @@ listed in `signoff/pending` with its reason.
 | `make flow-png` | redraws `doc/ctrl_layout.png` from the last `make flow` (needs `PYTHON_EXE` with KLayout's Python module) |
 | `make crossings` | each block's shortest benches at ss 1.95 V -40 C and ff 1.6 V 125 C, and drift on the other diagonal |
 | `make mismatch` | column_mc with 30 fixed-seed samples at every corner |
-| `make model` | not built yet; it stops with a message |
+| `make model CORNER=` | the error model's bench at a corner, then its table: modelled and transistor split, failure estimate and the code calibration would choose, for every code |
+| `make thresholds` | the model at the five corners, then `tb/core_thresholds.svh` from its first passing codes |
+| `make offsets` | sa_offset with 30 samples at the five corners, then `model/sa_offset.csv` |
+| `make plots` | the datasheet's plots from se_codes and model runs (`SE_CODES_RUNS=`, `MODEL_RUNS=`) |
 | `make ctrl` | the controller's bench and reset test in Icarus, as signoff runs them |
 
 ## Layout of the repository
@@ -393,6 +396,7 @@ listed in `signoff/pending` with its reason.
 | `cells/` | one block a file; `array.spice` and `core.spice` are generated |
 | `layout/` | the column's layout script and the picture renderers |
 | `benches/` | ngspice decks and their measurement scripts |
+| `model/` | the error model, its bench's decks and generators |
 | `rtl/` | the controller |
 | `flow/` | the controller's OpenROAD flow configuration and SDC |
 | `tb/` | the macro bench's sequencer and its `d_cosim` wrapper, the controller's bench, reset test and core model |

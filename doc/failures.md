@@ -187,3 +187,74 @@ shape, a raised input contact with the stage contact turned along x, and the dro
 **Crossings stopped at the first miss.** `make crossings` ran its three signoff commands in sequence, and the
 first one's exit status for a missed row stopped make before the fast-hot crossing and the drift diagonal ran.
 Fix: the target runs all three and exits with the combined status.
+
+## Error model
+
+**A linear delay law put the onset codes early.** The first model took the sense moment of each code as a
+straight line between codes 0 and 15. The starved stage is not linear in its code: at tt code 4 sensed 18 ps
+before the line and code 6 16 ps after the sum of its bits' delays (50 ps at code 15), and at the onset a few
+picoseconds of sense time are tens of millivolts of split. The model was 24 % off at tt. Fix: the timing block
+runs every code and the model takes each code's iso edge and se moment from it.
+
+**The timing deck's reset undid the code.** The timing deck altered the code sources and then called reset to
+restore its options, which also restored the sources, so every code ran as code 0 and the model's delay per code
+came out as zero. Fix: no reset after the alters.
+
+**A vector named vdd shadowed the parameter.** In the capacitance deck `let top = vdd - 0.05` after `tran` read
+the node voltage vector vdd, not the deck's parameter, and every measure failed. Fix: the levels are set before
+the analysis, or taken from a measured level in the same plot.
+
+**The bitline did not start at vdd.** Releasing precharge and opening isolation kick the bitlines and latch
+nodes 70 mV below vdd at tt (250 mV at 1.6 V), which the model first ignored, so it started every read too high
+and overestimated the split by 13 to 24 %. Fix: the capacitance deck opens isolation as a read does and the
+model starts from the levels it leaves.
+
+**A capacitance measured across the kick.** With the level of the kicked bitline already below the measure's top
+level, the first crossing was found during the kick and the open-isolation capacitance doubled. Fix: each measure
+starts after the sink has started and takes its levels from the node's own level there.
+
+**The word-line load of the timing block was too heavy.** The block stood for the far cell by a pass gate with
+source and drain at ground, fully inverted, while the real cell's pass gate sees a low cell node on one side and
+a precharged bitline on the other. The block's far word line rose 3 ps late at sf_cold. Fix: a bitcell with its
+bitlines at vdd on each rising word line.
+
+**The comparison hid the onset.** The first bench compared model and transistors at codes 0, 4, 8, 12, 15 and
+the chosen code, and met the row at every corner. At sf_cold code 3, outside that set, the transistors give
+39.4 mV against 28.4 mV in the model. Fix: the bench reads every code on transistors and takes the largest error
+over those with 30 mV or more, which leaves the row open at sf_cold.
+
+**The isolation devices' charge sets the onset.** At the first codes the latch split comes mostly from the
+isolation pair as iso rises: at sf_cold code 3 both latch nodes rise about 100 mV above their level and the high
+side 36 mV more than the low side, while the bitlines have barely split. The model's channel-charge term, with
+the channel taken from the device's conductance, gives about 25 mV of that rise, and the model has no overlap
+coupling after the channel is gone. Not fixed (signoff/pending).
+
+**Coupling measured on a slow ramp overstated it.** blb follows bl by 11 % and latch_b follows latch by 12 % under
+a 10 uA sink with isolation open, and the model then fell 14 % below the transistors at the high codes. Under a
+100 uA sink, near a read's slope, the figures are 8 and 15 %, and the model came within 10 % above the onset.
+
+## Controller bench and flow
+
+**A failing read that left dout alone passed calibration.** The first behavioural core kept its last `dout` on a
+read below the threshold. With pattern B never passing, a `dout` left from before a reset equalled pattern A at
+code 0 and the controller held code 7 with `cal_fail` low. The real core always fires its amplifiers, so the
+model's failing read now returns the word read before, as the bitlines' history does. Note that the dummy read
+protects calibration only while a failing read takes its value from the bitlines.
+
+**Checks raced the reset.** Snapshots of the core's inputs around a reset were taken 1 ps after `rst_n` fell, and
+a reset placed on a clock edge raced the controller. Fix: the snapshot is taken before `rst_n` falls, and no
+reset falls on an edge.
+
+**No reset edge at time zero.** With `rst_n` at 0 from its declaration, Icarus sees no falling edge, so the reset
+synchroniser stays unknown until the first falling clock edge and the engine's registers until the second. Both
+benches drive `rst_n` from X to 0 at time zero, as power-up does for an asynchronous clear (review R27).
+
+**The core's output budget missed setup.** The first SDC gave the core-side outputs 2 ns before the rising edge,
+and the flow ended at -0.12 ns of setup at the slow corner after 231 s of repair. The core needs its inputs
+about 1.0 ns before the edge (input latch 0.7 ns, predecode 0.3 ns, before `wl_en`), which the SDC now gives
+(review R26).
+
+**The flow passed with routing violations.** A trial limited to two router iterations exited 0 with 20
+violations left, and a clean route leaves an empty DRC report. Fix: the script reads the router's last count
+from its log and requires the report to agree. The flow's `make run` pipes through tee and hides OpenROAD's exit
+status, so the script calls openroad itself.
