@@ -69,10 +69,14 @@ drift and column_mc figures.
 | read_energy (pJ) | at most 6, tt | 6.886 | 5.200 | 9.644 | 5.209 | 5.813 | **unmet**, pending |
 | sense_offset_sigma (mV, 30 samples) | at most 12 | 6.54 | 6.35 | 6.81 | 6.20 | 6.65 | met, schematic |
 | read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met, schematic (first cut's run; the bitcell has not changed) |
-| model_split_agreement | at most 15 % | | | | | | pending: model not built |
-| model_bit_failure (stretch) | at most 1 ppm | | | | | | pending: model not built |
+| model_split_agreement (%) | at most 15 | 9.97 | 12.07 | **25.26** | **27.41** | **16.01** | **unmet**, pending; model bench, extracted |
+| model_bit_failure (ppm, stretch) | at most 1 | 8e-48 | 1e-69 | 7e-61 | 6e-102 | 2e-41 | met, model |
 | controller_bench (failed checks), controller_reset (unknown outputs) | 0 | 0, 0 | | | | | met, logic (Controller) |
-| controller_route, _setup, _hold, _derate | | | | | | | pending: flow script not built |
+| controller_route (violations), _setup, _hold (ns), _derate (%) | 0, at least 0, at least 0, at least 5 | 0, 0.187, 0.177, 5.0 | | | | | met, flow (Controller implementation) |
+
+The model rows come from `signoff sim signoff/yerlatch.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5`
+(2026-12-25), the model against the far column on transistors at every code; doc/datasheet.md (Error model) gives
+its table and the reason for the misses. The controller rows come from `make ctrl` and `make flow` (2026-12-25).
 
 Rows of the project's own configuration:
 
