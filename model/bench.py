@@ -1,5 +1,5 @@
 """Model bench: block simulations at one corner, the error model, and the far column on
-transistors at a few codes to compare with it."""
+transistors to compare with it."""
 import csv
 import math
 import os

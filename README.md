@@ -203,26 +203,28 @@ points, and Gear integration took 46 % longer. The truncation-error factor stays
 read that was a time step").
 
 CI (`.ci/run` on a clean clone with an empty HOME) runs the short tests, then `signoff run` on both
-configurations: the macro at five corners, walk at tt, se_codes, drift and the planted fault's se_codes at five
-corners, sa_offset and snm with 30 samples at five corners, column_mc with 10 samples at ss_cold and ff_hot,
-phase_gen at five corners, and the column configuration's drc, lvs, pex and column bench. Its run of 2026-12-25
-on this machine (eight cores, commit 7a6f824) took 46 minutes of wall time and 329 CPU-minutes (327 user, 2
-system), against the 200 CPU-minutes that a two-core machine could finish inside CI's 120 minutes. The column
-configuration ended SIGNOFF PASS and the macro configuration SIGNOFF OPEN, every failing row listed in
+configurations: the macro at five corners, walk at tt, se_codes, drift and the model bench at five corners,
+sa_offset and snm with 30 samples at five corners, column_mc with 10 samples at ss_cold and ff_hot, phase_gen at
+five corners, the controller's bench, reset test and flow, the three planted faults (se_codes and the model bench
+at five corners, the controller bench), and the column configuration's drc, lvs, pex and column bench. Its run of
+2026-12-25 on this machine (eight cores, commit d99fa10) took 56 minutes of wall time and 393 CPU-minutes (390
+user, 3 system), against the 200 CPU-minutes that a two-core machine could finish inside CI's 120 minutes. The
+column configuration ended SIGNOFF PASS and the macro configuration SIGNOFF OPEN, every failing row listed in
 `signoff/pending`. Bench times in that run, from each run folder's deck and log times:
 
 | bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 38.9 min | 38.2 min | 40.2 min | 39.9 min | 36.4 min |
-| walk | 40.0 min | | | | |
-| se_codes | 4.8 min | 4.9 min | 3.5 min | 5.7 min | 4.1 min |
-| drift | 2.5 min | 2.1 min | 2.7 min | 100 s | 2.5 min |
-| phase_gen | 25 s | 33 s | 26 s | 34 s | 23 s |
-| column_mc, each of 10 samples | | 59 to 115 s | 59 to 115 s | | |
-| sa_offset, each of 30 samples | 8 to 17 s | 8 to 17 s | 8 to 17 s | 8 to 17 s | 8 to 17 s |
-| snm, each of 30 samples | under 1 s | under 1 s | under 1 s | under 1 s | under 1 s |
+| macro | 41.4 min | 39.2 min | 40.5 min | 38.1 min | 33.5 min |
+| walk | 38.6 min | | | | |
+| se_codes | 5.1 min | 4.8 min | 4.7 min | 6.4 min | 4.6 min |
+| drift | 116 s | 116 s | 136 s | 130 s | 167 s |
+| model | 4.8 min | 5.7 min | 4.7 min | 6.3 min | 4.9 min |
+| phase_gen | 32 s | 26 s | 32 s | 38 s | 29 s |
+| ctrl_bench, ctrl_reset | about 1 s | | | | |
+| ctrl_flow | 4.0 min | | | | |
 
-The planted fault's five se_codes runs took 266 s of wall time, and the column configuration under a minute.
+The faults check took 586 s of wall time, and the column configuration under a minute. The model bench takes
+3.3 minutes at tt on its own.
 
 ## Controller
 
