@@ -233,6 +233,13 @@ coupling after the channel is gone. Not fixed (signoff/pending).
 a 10 uA sink with isolation open, and the model then fell 14 % below the transistors at the high codes. Under a
 100 uA sink, near a read's slope, the figures are 8 and 15 %, and the model came within 10 % above the onset.
 
+**Other forms of the onset terms did not close it.** An overlap capacitance from iso to both ends of each
+isolation device (0.5 fF) raised both latch nodes alike and took the sf_cold onset error from 27 to 43 %. Taking
+the channel as present in full until the device's threshold, or as the square root of its conductance ratio,
+moved the errors between corners (5 to 65 %) without bringing all five under 15 %. Each code's own simulated iso
+waveform, in place of code 0's edge moved to the code's moment, gave 12.8 to 29.3 %. All were run with the model
+bench's block data of 2026-12-25; the committed model keeps the conductance ratio and the moved edge.
+
 ## Controller bench and flow
 
 **A failing read that left dout alone passed calibration.** The first behavioural core kept its last `dout` on a
