@@ -215,9 +215,9 @@ model, the controller's own benches and its flow.
        than the core needs.
      - low
      - The SDC gives the core-side outputs 1.0 ns before the rising edge and 0.5 ns of hold after it, and the
-       datasheet states the same budgets for the core's inputs. They have not been measured on the core's
-       transistors at each corner.
-     - ``controller_setup`` and ``controller_hold`` rows (ctrl_flow)
+       setup_hold bench measures the address's needs on transistors: setup -0.10 to -0.21 ns and hold 0.13
+       to 0.27 ns over the five corners, inside those budgets.
+     - ``controller_setup`` and ``controller_hold`` rows (ctrl_flow); setup_hold bench, five corners
    * - R27
      - Before the first falling clock edge after power-up the calibration engine's registers, which reset
        from the synchronised reset, hold no defined value, so the core may see a random access in the first

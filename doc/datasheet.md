@@ -103,11 +103,19 @@ built-in offset that calibration absorbs because every column has it.
 | clock to `dout`, worst bit and read (ns) | 1.332 | 2.221 | 1.067 | 1.980 | 1.709 | macro bench, extracted |
 | access limit (ns) | 5 | 5 | 5 | 5 | 5 | specification (3.5 stretch) |
 
-The core's inputs must settle 1.0 ns before the rising edge and hold 0.5 ns after it. These are the budgets
-that the controller's SDC gives its core-side outputs: the input latches (up to 0.7 ns from D to Q at the
-slow library corner) and the predecoders (0.3 ns) must settle before `wl_en`, which follows the edge by about
-0.5 ns. The budgets have not been measured on the core's transistors at each corner yet. The user-side inputs
-of the controller are timed by the flow (Controller).
+Address setup and hold of a read at the macro's pins, from the clock's rising edge to the address edge, both at
+half the supply (setup_hold bench, `signoff sim signoff/yerlatch.toml setup_hold --corner C`, far column with
+its timing path at code 8, extracted, bisection to 5 ps). A negative setup means that the address may still
+change after the clock edge, because the input latches close on the buffered clock.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| address setup (ns) | -0.114 | -0.215 | -0.110 | -0.099 | -0.172 |
+| address hold (ns) | 0.143 | 0.267 | 0.128 | 0.243 | 0.154 |
+
+The controller drives the core's inputs with budgets of 1.0 ns of setup and 0.5 ns of hold (its SDC), which
+cover these figures at every corner. Data and control inputs pass through the same kind of latch on the same
+clock, but their setup and hold have not been measured.
 
 ## Energy and idle current
 
