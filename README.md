@@ -77,6 +77,8 @@ drift and column_mc figures.
 The model rows come from `signoff sim signoff/yerlatch.toml model --corner tt,ss_cold,ff_hot,sf_cold,fs_hot -j 5`
 (2026-12-25), the model against the far column on transistors at every code; doc/datasheet.md (Error model) gives
 its table and the reason for the misses. The controller rows come from `make ctrl` and `make flow` (2026-12-25).
+Idle current (idle bench) and address setup and hold (setup_hold bench), which no row holds, are in
+doc/datasheet.md with their runs.
 
 Rows of the project's own configuration:
 
