@@ -226,7 +226,8 @@ column configuration ended SIGNOFF PASS and the macro configuration SIGNOFF OPEN
 | ctrl_flow | 4.0 min | | | | |
 
 The faults check took 586 s of wall time, and the column configuration under a minute. The model bench takes
-3.3 minutes at tt on its own.
+3.3 minutes at tt on its own. A second run at commit 2ec3e40, which adds the setup and hold bench (no row) and
+documents, ended the same way in 46 minutes and 321 CPU-minutes (319 user, 2 system).
 
 ## Controller
 
