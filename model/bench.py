@@ -11,7 +11,9 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
 import yerlatch_model as model  # noqa: E402
+from macro_post import crossings  # noqa: E402
 
 ROOT = pathlib.Path.cwd()
 HERE = pathlib.Path(__file__).resolve().parent
@@ -124,13 +126,11 @@ def iso_table(folder):
 
 
 def crossing(time, values, level, after, rising=True):
-    sign = 1 if rising else -1
-    above = sign * (values - level) >= 0
-    for i in range(1, len(time)):
-        if time[i] > after and above[i] and not above[i - 1]:
-            t0, t1, v0, v1 = time[i - 1], time[i], values[i - 1], values[i]
-            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    raise BenchError(f"no crossing of {level:.3f} V after {after:.3e} s")
+    found = crossings(time, values, level, 1 if rising else -1)
+    found = found[found > after]
+    if not len(found):
+        raise BenchError(f"no crossing of {level:.3f} V after {after:.3e} s")
+    return found[0]
 
 
 class Curve:
@@ -175,10 +175,10 @@ def model_splits(runs, cell, iso, c_bl, c_latch, c_channel, start_levels, coupli
     wordline = np.interp(time, last["time"], last["wordline"])
 
     # each code's iso edge is code 0's edge moved later; before it the line is low, as code 15's
+    low = np.interp(time, last["time"], last["iso"])
     isolation = []
     for shift in iso_starts - first["iso_start"]:
         moved = np.interp(time - shift, first["time"], first["iso"])
-        low = np.interp(time, last["time"], last["iso"])
         isolation.append(np.where(time - shift >= first["iso_start"] - 30e-12, moved, low))
     splits = model.read_split(time, wordline, np.array(isolation), se_times, cell, iso, c_bl, c_latch,
                               start_levels["bitline"], start_levels["latch"], c_channel,

@@ -151,10 +151,19 @@ def run_dates(paths):
 
 # figures
 
-def save(figure, path, description):
+def finish(figure, path, description, footnote):
+    figure.text(0.01, 0.01, footnote, fontsize=7, color="0.35")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(path, dpi=DPI, metadata={"Description": description})
     plt.close(figure)
     print(f"plots: wrote {path}")
+
+
+def code_axis(axes):
+    axes.set_xlabel("delay code")
+    axes.set_xticks(CODES)
+    axes.set_xlim(-0.5, 15.5)
+    axes.grid(color="0.9")
 
 
 def plot_splits(transistors, models, path, description, footnote):
@@ -171,15 +180,10 @@ def plot_splits(transistors, models, path, description, footnote):
               label="transistors")
     axes.axhline(SPLIT_LIMIT_MV, color="grey", linestyle="--", linewidth=1, label=f"{SPLIT_LIMIT_MV} mV limit")
 
-    axes.set_xlabel("delay code")
+    code_axis(axes)
     axes.set_ylabel("latch split at sense-enable (mV)")
-    axes.set_xticks(CODES)
-    axes.set_xlim(-0.5, 15.5)
-    axes.grid(color="0.9")
     axes.legend(fontsize=8, loc="upper left")
-    figure.text(0.01, 0.01, footnote, fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path, description)
+    finish(figure, path, description, footnote)
 
 
 def plot_failures(models, path, description, footnote):
@@ -200,15 +204,10 @@ def plot_failures(models, path, description, footnote):
 
     axes.set_yscale("log")
     axes.set_ylim(FAIL_FLOOR_PPM / 10, 1e7)
-    axes.set_xlabel("delay code")
+    code_axis(axes)
     axes.set_ylabel("read failure of one bit, model (ppm)\nvalues under 1e-12 drawn at 1e-12")
-    axes.set_xticks(CODES)
-    axes.set_xlim(-0.5, 15.5)
-    axes.grid(color="0.9")
     axes.legend(fontsize=8, loc="center right")
-    figure.text(0.01, 0.01, footnote, fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path, description)
+    finish(figure, path, description, footnote)
 
 
 def plot_energy(path, description, footnote):
@@ -234,9 +233,7 @@ def plot_energy(path, description, footnote):
     axes.grid(axis="x", color="0.9")
     axes.set_axisbelow(True)
     axes.legend(fontsize=8, loc="upper right")
-    figure.text(0.01, 0.01, footnote, fontsize=7, color="0.35")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, path, description)
+    finish(figure, path, description, footnote)
 
 
 def main(argv=None):
