@@ -265,3 +265,24 @@ about 1.0 ns before the edge (input latch 0.7 ns, predecode 0.3 ns, before `wl_e
 violations left, and a clean route leaves an empty DRC report. Fix: the script reads the router's last count
 from its log and requires the report to agree. The flow's `make run` pipes through tee and hides OpenROAD's exit
 status, so the script calls openroad itself.
+
+## Idle and setup-and-hold benches
+
+**Idle current from uic had not settled.** Started with uic from the power-up states, the nodes that .ic leaves
+out charged through leakage for well over 200 ns, so the column current still rose 13 % between the windows at
+150 and 200 ns. Fix: an operating point under the .ic states, then 40 ns. At ss_cold and sf_cold that operating
+point did not converge in 11 and 16 minutes of dynamic gmin stepping, nor in 15 minutes of source stepping, and
+the idle current at the cold corners is not measured.
+
+**Every setup and hold point passed.** The first setup and hold bench ran the far column at code 0, where
+sensed drops the word line before it rises (word line 0 reached 0.32 V), so no read changed the output latch
+and both bisections ran to their failing bounds: -0.81 ns of setup and -0.45 ns of hold, a window of negative
+width. Fix: the bench reads at code 8 and checks both bounds before it bisects, and prints no figure when a bound
+is wrong.
+
+**Bisection state was lost.** ngspice keeps let vectors in the plot of the last analysis, and destroy all between
+runs removed them. Fix: the bisection bounds are shell variables.
+
+**The model's coupling run lost its levels.** The fourth run of the capacitance deck used levels made with let in
+the third run's plot, which reset had removed, and every measure failed. Fix: each run measures its own starting
+level.
