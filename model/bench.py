@@ -187,13 +187,17 @@ def model_splits(runs, cell, iso, c_bl, c_latch, c_channel, start_levels, coupli
 
 
 def far_reads(env, names, codes):
-    output = run_deck("far_read", env, names, {"CODES": " ".join(str(c) for c in codes),
+    output = run_deck("far_read", env, names, {"CODES": " ".join(str(c) for c in sorted(codes, reverse=True)),
+                                               "FLOOR": f"{AGREEMENT_FLOOR_MV}e-3",
                                                "LATCH_B": names["latch_b"], "LATCH": names["latch"]})
     return parse_far_reads(output, codes)
 
 
 def parse_far_reads(output, codes):
-    """Latch split at sense-enable of each code, from the far_read lines of the deck's log."""
+    """Latch split at sense-enable of each code, from the far_read lines of the deck's log.
+
+    The deck reads from the highest code down and stops after the first split under the agreement
+    floor, so every code from the highest to that one must be there."""
     reads = {}
     for line in output.splitlines():
         fields = line.split()
@@ -209,9 +213,14 @@ def parse_far_reads(output, codes):
         if min(edge, iso_start, fire) <= 0:
             raise BenchError(f"far_read: an edge was not found at code {code}")
         reads[code] = abs(latch - latch_b)
-    missing = set(codes) - set(reads)
+    missing = []
+    for code in sorted(codes, reverse=True):
+        if code not in reads:
+            missing.append(code)
+        elif reads[code] * 1e3 < AGREEMENT_FLOOR_MV:
+            break
     if missing:
-        raise BenchError(f"far_read: no read at codes {sorted(missing)}")
+        raise BenchError(f"far_read: no read at codes {missing}")
     return reads
 
 
@@ -276,8 +285,9 @@ def main():
     compared = [code for code, split in enumerate(splits) if split >= 3e-3 or code == model.LAST_CODE]
     compared = list(range(max(compared[0] - 1, 0), model.LAST_CODE + 1))
     measured = far_reads(env, names, compared)
-    if compared[0] > 0 and measured[compared[0]] * 1e3 >= AGREEMENT_FLOOR_MV:
-        raise BenchError(f"code {compared[0]}, the lowest read, already has 30 mV on transistors")
+    lowest = min(measured)
+    if lowest > 0 and measured[lowest] * 1e3 >= AGREEMENT_FLOOR_MV:
+        raise BenchError(f"code {lowest}, the lowest read, already has 30 mV on transistors")
 
     rows = ["code  iso_ps  se_ps  model_mv  transistor_mv  fail_ppm"]
     for code, split in enumerate(splits):

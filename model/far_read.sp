@@ -10,7 +10,13 @@ let low = vdd / 10
 let half = vdd / 2
 alterparam stored=1
 reset
+
+* codes are read from the highest down, and the first split under the agreement floor ends the
+* reads, since every lower code senses earlier still. The state is a shell variable because a
+* vector made after a tran belongs to its plot and goes with destroy all
+set reading = 1
 foreach code CODES
+  if $reading
   let k = $code
   let v0 = (k - 2 * floor(k / 2)) * vdd
   let v1 = (floor(k / 2) - 2 * floor(k / 4)) * vdd
@@ -20,7 +26,8 @@ foreach code CODES
   alter vc1 dc = $&v1
   alter vc2 dc = $&v2
   alter vc3 dc = $&v3
-  option trtol=1
+  * straight to gmin stepping, where the plain Newton solve fails at the cold corners
+  option trtol=1 noopiter
   tran 10p 15n 0 200p
   let edge = -1
   let iso_start = -1
@@ -33,7 +40,11 @@ foreach code CODES
   meas tran bl find v(xcol.bl) at=$&fire
   meas tran blb find v(xcol.blb) at=$&fire
   echo "far_read $code $&edge $&iso_start $&fire $&latch $&latch_b $&bl $&blb"
+  if abs(latch - latch_b) lt FLOOR
+    set reading = 0
+  end
   destroy all
+  end
 end
 .endc
 .end

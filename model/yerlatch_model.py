@@ -50,12 +50,20 @@ class Grid2:
         weight = (value - axis[index]) / (axis[index + 1] - axis[index])
         return index, weight
 
-    def __call__(self, x, y):
+    @staticmethod
+    def _weigh(low_low, high_low, low_high, high_high, u, w):
+        return ((1 - u) * (1 - w) * low_low + u * (1 - w) * high_low
+                + (1 - u) * w * low_high + u * w * high_high)
+
+    def cells(self, x, y):
         i, u = self._locate(self.x, np.asarray(x, float))
         j, w = self._locate(self.y, np.asarray(y, float))
+        return i, u, j, w
+
+    def __call__(self, x, y):
+        i, u, j, w = self.cells(x, y)
         v = self.values
-        return ((1 - u) * (1 - w) * v[i, j] + u * (1 - w) * v[i + 1, j]
-                + (1 - u) * w * v[i, j + 1] + u * w * v[i + 1, j + 1])
+        return self._weigh(v[i, j], v[i + 1, j], v[i, j + 1], v[i + 1, j + 1], u, w)
 
 
 class Grid3:
@@ -66,15 +74,20 @@ class Grid3:
         values = np.asarray(values, float)
         if values.shape[0] != len(self.z):
             raise ValueError(f"{values.shape[0]} planes for {len(self.z)} levels")
-        self.planes = [Grid2(x, y, plane) for plane in values]
+        self.axes = Grid2(x, y, values[0])
+        self.values = values
 
     def __call__(self, z, x, y):
         shape = np.broadcast(z, x, y).shape
         z, x, y = (np.broadcast_to(np.asarray(a, float), shape).ravel() for a in (z, x, y))
         k, t = Grid2._locate(self.z, z)
-        planes = np.stack([plane(x, y) for plane in self.planes])
-        points = np.arange(len(z))
-        return ((1 - t) * planes[k, points] + t * planes[k + 1, points]).reshape(shape)
+
+        # each point is taken from its own two planes alone, which share their axes
+        i, u, j, w = self.axes.cells(x, y)
+        v = self.values
+        lower = Grid2._weigh(v[k, i, j], v[k, i + 1, j], v[k, i, j + 1], v[k, i + 1, j + 1], u, w)
+        upper = Grid2._weigh(v[k + 1, i, j], v[k + 1, i + 1, j], v[k + 1, i, j + 1], v[k + 1, i + 1, j + 1], u, w)
+        return ((1 - t) * lower + t * upper).reshape(shape)
 
 
 # sense timing

@@ -51,6 +51,16 @@ def test_grid3_picks_its_planes_by_the_first_axis():
     assert np.allclose(grid(np.array([1.0, 2.0]), 0.0, 1.0), [10.0, 30.0])
 
 
+def test_grid3_is_exact_on_a_trilinear_volume_at_points_in_different_planes():
+    z = np.array([0.0, 0.5, 1.0, 2.0])
+    x = np.array([0.0, 0.9, 1.8])
+    y = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.einsum("i,j,k->ijk", 1 + z, 2 + x, 3 + y)
+    grid = model.Grid3(z, x, y, values)
+    points = grid(np.array([0.25, 1.5, 0.75, 9.0]), np.array([0.45, 1.2, 1.8, 0.0]), np.array([2.5, 0.5, 1.0, -1.0]))
+    assert np.allclose(points, [1.25 * 2.45 * 5.5, 2.5 * 3.2 * 3.5, 1.75 * 3.8 * 4.0, 3.0 * 2.0 * 3.0])
+
+
 def test_grid_with_a_wrong_shape_fails():
     with pytest.raises(ValueError):
         model.Grid2([0, 1], [0, 1, 2], np.zeros((2, 2)))
@@ -165,6 +175,20 @@ def test_far_reads_garbled_or_unfound_fails(case):
 def test_far_reads_missing_code_fails():
     with pytest.raises(bench.BenchError):
         bench.parse_far_reads((CASES / "model_far_read_known.log").read_text(), [4, 8, 12])
+
+
+def test_far_reads_end_at_the_first_split_under_30_mV():
+    # read from code 8 down, code 4 holds 18 mV, so code 2 is not read
+    reads = bench.parse_far_reads((CASES / "model_far_read_stopped.log").read_text(), [2, 4, 8])
+    assert sorted(reads) == [4, 8]
+    assert reads[8] == pytest.approx(0.27927, abs=1e-5)
+
+
+def test_far_reads_that_stop_above_30_mV_fail():
+    # code 8 holds 279 mV, so the reads must go on to code 4
+    log = (CASES / "model_far_read_stopped.log").read_text().splitlines()
+    with pytest.raises(bench.BenchError):
+        bench.parse_far_reads("\n".join(log[:2]), [2, 4, 8])
 
 
 def test_cell_table_known_answer(tmp_path):
