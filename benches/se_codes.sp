@@ -15,8 +15,10 @@ foreach stored 1 0
   alterparam stored=$stored
   reset
   * reset restores the netlist options, so the truncation-error factor is set after it; the
-  * split is read inside a 40 ps iso edge, too fine for the default factor of 7
-  option trtol=1
+  * split is read inside a 40 ps iso edge, too fine for the default factor of 7. The operating
+  * point goes straight to gmin stepping, since the plain Newton solve fails in nearly every run
+  * at the cold corners, after 100 iterations
+  option trtol=1 noopiter
   foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let k = $code
     let v0 = (k - 2 * floor(k / 2)) * supply
