@@ -1,7 +1,7 @@
 sense amplifier input offset by bisection on the bitline split
 
 * The bitlines float after precharge as in a column, and a source steps each one down through
-* 10 fF. Each bisection step sets that step with alterparam and reruns the same sample, so the
+* 10 fF. Each run alters both sources and reruns the same sample without a reset, so the
 * mismatch draw stays fixed. A step whose latch ends with the bl side high reads 1. The
 * latch nodes decide, since q and qb can both still be high after a split of microvolts. The
 * offset is the bitline split where iso starts to rise, at the boundary that the search finds.
@@ -50,22 +50,31 @@ cdout dout 0 5f
 xnext dout 0 0 vdd vdd next sky130_fd_sc_hd__buf_2
 cnext next 0 5f
 
+.csparam supply={vdd}
+
 .control
 set num_threads=1
-save iso se q qb bl blb xsense.latch xsense.latch_b vdd
+save iso se q qb bl blb xsense.latch xsense.latch_b
+* Each run sets its step by altering the two sources. A reset after alterparam reloads the
+* deck and costs about half as much as the transient.
 let time_stop = 2.4n
-
-* range check: the largest steps must read 0 and 1, and se must follow iso at 90 %
-alterparam step=-0.5
-reset
-tran 10p $&time_stop
-let supply = v(vdd)[0]
+set supply_value = $&supply
 let half_value = supply / 2
 set half = $&half_value
 let iso_high_value = 0.9 * supply
 let level_value = 0.1 * supply
 set iso_high = $&iso_high_value
 set level = $&level_value
+
+* range check: the largest steps must read 0 and 1, and se must follow iso at 90 %
+let step = -0.5
+let bl_end = supply - (abs(step) - step) / 2
+let blb_end = supply - (abs(step) + step) / 2
+set bl_end_value = $&bl_end
+set blb_end_value = $&blb_end
+alter @vbl[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $bl_end_value ]
+alter @vblb[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $blb_end_value ]
+tran 10p $&time_stop
 meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
 meas tran bl_low find v(bl) at=iso_closing > /dev/null
 meas tran blb_low find v(blb) at=iso_closing > /dev/null
@@ -75,8 +84,14 @@ let end = length(time) - 1
 let bracketed = v(xsense.latch)[end] lt v(xsense.latch_b)[end]
 set low_ok = $&bracketed
 destroy all
-alterparam step=0.5
-reset
+setplot const
+let step = 0.5
+let bl_end = supply - (abs(step) - step) / 2
+let blb_end = supply - (abs(step) + step) / 2
+set bl_end_value = $&bl_end
+set blb_end_value = $&blb_end
+alter @vbl[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $bl_end_value ]
+alter @vblb[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $blb_end_value ]
 tran 10p $&time_stop
 meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
 meas tran iso_closed when v(iso)=$iso_high rise=1 > /dev/null
@@ -96,63 +111,93 @@ let bracketed = v(xsense.latch)[end] gt v(xsense.latch_b)[end]
 set high_ok = $&bracketed
 destroy all
 
-* bisection on the source step, 12 steps to about 0.06 mV of split
+* bracket ends with the split that each of them gave
 setplot const
-let coupling = ($split_high_value - $split_low_value) / 1.0
 let low = -0.5
 let high = 0.5
-let steps = 0
-while steps < 12
-  let middle = (low + high) / 2
-  set middle_value = $&middle
-  alterparam step=$middle_value
-  reset
+let split_at_low = $split_low_value
+let split_at_high = $split_high_value
+let coupling = (split_at_high - split_at_low) / 1.0
+
+* Resolve time of a 60 mV split in each direction, se to the falling output. Where the two
+* runs read 1 and 0, as their resolve times need, they narrow the bracket to 120 mV of split.
+let step_60 = 0.06 / coupling
+foreach side 1 -1
+  let step = $side * step_60
+  let bl_end = supply - (abs(step) - step) / 2
+  let blb_end = supply - (abs(step) + step) / 2
+  set bl_end_value = $&bl_end
+  set blb_end_value = $&blb_end
+  alter @vbl[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $bl_end_value ]
+  alter @vblb[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $blb_end_value ]
   tran 10p $&time_stop
+  if $side = 1
+    meas tran resolve trig v(se) val=$half rise=1 targ v(qb) val=$half fall=1 > /dev/null
+  else
+    meas tran resolve trig v(se) val=$half rise=1 targ v(q) val=$half fall=1 > /dev/null
+  end
+  set resolve_value = $&resolve
+  meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
+  meas tran bl_step find v(bl) at=iso_closing > /dev/null
+  meas tran blb_step find v(blb) at=iso_closing > /dev/null
+  let split = bl_step - blb_step
+  set split_value = $&split
+  let end = length(time) - 1
+  let reads_one = v(xsense.latch)[end] gt v(xsense.latch_b)[end]
+  set reads_one_value = $&reads_one
+  destroy all
+  setplot const
+  if $side = 1
+    let resolve_one = $resolve_value
+  else
+    let resolve_zero = $resolve_value
+  end
+  if $reads_one_value = 1 & step < high
+    let high = step
+    let split_at_high = $split_value
+  end
+  if $reads_one_value = 0 & step > low
+    let low = step
+    let split_at_low = $split_value
+  end
+end
+let resolve_ns = 1e9 * max(resolve_one, resolve_zero)
+echo "resolve_ns = $&resolve_ns"
+
+* Bisection on the source step until the bracket spans 0.07 mV of split, 11 steps from
+* the narrowed bracket. The split is linear in the step, so the offset is the mean of the
+* splits at the two ends, and no run at the middle is made.
+let steps = 0
+while split_at_high - split_at_low > 0.07e-3 & steps < 16
+  let step = (low + high) / 2
+  let bl_end = supply - (abs(step) - step) / 2
+  let blb_end = supply - (abs(step) + step) / 2
+  set bl_end_value = $&bl_end
+  set blb_end_value = $&blb_end
+  alter @vbl[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $bl_end_value ]
+  alter @vblb[pwl] = [ 0 $supply_value 0.5n $supply_value 0.6n $blb_end_value ]
+  tran 10p $&time_stop
+  meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
+  meas tran bl_step find v(bl) at=iso_closing > /dev/null
+  meas tran blb_step find v(blb) at=iso_closing > /dev/null
+  let split = bl_step - blb_step
+  set split_value = $&split
   let end = length(time) - 1
   let reads_one = v(xsense.latch)[end] gt v(xsense.latch_b)[end]
   set reads_one_value = $&reads_one
   destroy all
   setplot const
   if $reads_one_value = 1
-    let high = middle
+    let high = step
+    let split_at_high = $split_value
   else
-    let low = middle
+    let low = step
+    let split_at_low = $split_value
   end
   let steps = steps + 1
 end
-
-* split at the boundary
-let middle = (low + high) / 2
-set middle_value = $&middle
-alterparam step=$middle_value
-reset
-tran 10p $&time_stop
-meas tran iso_closing when v(iso)=$level rise=1 > /dev/null
-meas tran bl_boundary find v(bl) at=iso_closing > /dev/null
-meas tran blb_boundary find v(blb) at=iso_closing > /dev/null
-let boundary_mv = 1000 * (bl_boundary - blb_boundary)
+let boundary_mv = 500 * (split_at_low + split_at_high)
 set boundary_value = $&boundary_mv
-destroy all
-
-* resolve time of a 60 mV split in each direction, se to the falling output
-setplot const
-let step_60 = 0.06 / coupling
-set step_60_value = $&step_60
-alterparam step=$step_60_value
-reset
-tran 10p $&time_stop
-meas tran resolve_one trig v(se) val=$half rise=1 targ v(qb) val=$half fall=1 > /dev/null
-set resolve_one_value = $&resolve_one
-destroy all
-alterparam step=-$step_60_value
-reset
-tran 10p $&time_stop
-meas tran resolve_zero trig v(se) val=$half rise=1 targ v(q) val=$half fall=1 > /dev/null
-set resolve_zero_value = $&resolve_zero
-destroy all
-setplot const
-let resolve_ns = 1e9 * max($resolve_one_value, $resolve_zero_value)
-echo "resolve_ns = $&resolve_ns"
 
 if $se_late_value = 0
   echo "sa_offset: se starts before iso reaches 90 %, no figure"
