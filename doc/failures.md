@@ -286,3 +286,61 @@ runs removed them. Fix: the bisection bounds are shell variables.
 **The model's coupling run lost its levels.** The fourth run of the capacitance deck used levels made with let in
 the third run's plot, which reset had removed, and every measure failed. Fix: each run measures its own starting
 level.
+
+## Simulation cost
+
+Each lever below was tried on a 150 ns slice of the macro bench at tt (reset and eleven cycles of calibration,
+taken from the deck that `signoff run` wrote at commit a4b7391), one ngspice thread on one pinned core, on
+2026-12-26. The slice as it stands takes 3021 time points, 803 of them rejected, 12228 Newton iterations, and
+164 s of analysis, of which 121 s loads the devices. Its calibration reads are compared one by one: latch split
+of the far column where se rises, bitline split where iso starts to rise, every dout edge, and the energy of each
+cycle on each supply net. No lever that changes the time points held those figures, so the macro and walk decks
+run as they did.
+
+**Device bypass moved the energy.** `bypass=1` cut the load time from 121 to 83 s and the slice from 176 to
+134 s of CPU, with the same time points. One calibration read then drew 73 fJ more from vdd_io (9.5 %) and
+vdd_col, although every dout edge fell at the same time: a bypassed device keeps its charges while its
+terminals move by up to a millivolt or two, and the latch nodes of a read with a 0.9 mV split sit exactly
+there. Not kept.
+
+**Looser truncation error moved the split.** Every tolerance that widens the time step also moves the figures
+that the rows hold. `reltol=2e-3` took 24 % of the time points off the slice and moved a calibration read's
+vdd_col energy by 2.4 %. The truncation factor 2 in place of 1 (`set xtrtol=2`, since ngspice resets `trtol`
+to 1 beside XSPICE devices whatever the options say) also took 24 % off the slice, and on the whole macro at tt
+(948 s of CPU on one pinned core) gave split_mv 47.35 mV against 50.34, bl_split_mv 20.04 mV against
+24.02 and access_ns 1.338 against 1.332; the calibration codes and read_errors were unchanged. The bitlines move
+about 4 mV/ps when iso starts to rise, so the bitline split holds its 1 mV only if iso's edge moves by less than
+a quarter of a picosecond. `chgtol=1e-13` halved the slice's time points, because most of the circuit's charges
+lie below the default floor of 1e-14 C, and turned a calibration read's split from +0.89 to -0.53 mV. Smaller
+steps of the same floor held the slice's calibration reads (splits within 0.21 mV, every dout edge in place) but
+not the whole run: with `chgtol=2e-14` (22 % fewer time points on the slice) the macro at the five corners kept
+its codes, read_errors and read energy (within 0.3 %) while split_mv moved by 0.4 to 4.1 mV and bl_split_mv by
+up to 5.8 mV (tt 46.28 and 18.25 mV against 50.34 and 24.02, fs_hot 50.62 and 23.02 against 54.43 and 27.59),
+and `chgtol=1.5e-14` still moved them by 1.5 and 1.8 mV at tt. Not kept.
+
+**Levers that did nothing.** `abstol=1e-11` and `itl4=25` left the slice's time points and iterations as they
+were (12241 and 12228 iterations), so every rejected point is a truncation-error rejection, not a Newton
+failure. `option trtol=7` in the control block had no effect: ngspice sets the factor back to 1 when the
+transient starts. Huge pages for ngspice's heap (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`) gave 158.7 s of
+analysis against 156.5 s in the same conditions. Netlist expansion and parsing take about 16 s of a run, and the
+saved vectors a fraction of a second.
+
+**A coarser maximum step moved the short benches too.** In se_codes a maximum step of 500 ps or 1 ns in place of
+200 ps took only 2.6 to 4.3 % of the iterations off and moved splits by 4.3 and 6.7 mV, bitline splits by 9.6
+and 23.5 mV and the row decoder's energy by up to 19 %. In the search deck (drift and column_mc) the same steps
+moved the latch at se by 3.7 and 4.2 mV (ss_cold, sample 1). In sa_offset a 20 ps step in place of 10 ps moved
+an offset from -1.85 to -4.45 mV and the iso edge from 29.3 to 34.4 ps (ss_cold). Transients cut to 14.3 ns
+(se_codes), 13.5 ns (model) or 14.5 ns (search), or a first step of 50 or 100 ps, gave identical figures and
+0.3 to 2 % fewer points, too little to keep. Each was run with `signoff sim` at one corner on one pinned core,
+2026-12-26.
+
+**Operating-point settings that only looked cheaper.** The search and se_codes runs start from their .ic states,
+and ngspice's first plain Newton solve fails there in most cold runs before gmin stepping finds the point.
+`noopiter`, which goes straight to gmin stepping, is kept: it reaches the same point to six digits in about half
+the iterations. `gminfactor=1000` looked cheaper still at ss_cold, but at ff_hot gmin stepping then failed and
+fell back to source stepping 4 to 16 times a sample. `gminfactor=100` and `gminsteps=4 gminfactor=1000` were
+fast at some corners and slow at others, and neighbouring values (a factor of 70 or 150, `itl2` of 40 or 70)
+took 29 to 48 s at sf_cold against 27 s, so none of them is a setting that holds. Nodesets on 124 internal nodes
+of the timing path cut se_codes' operating point from 465 to 90 iterations but tie the deck to the cells'
+internal nodes, and were not kept. The se_delay node between the two off PMOS devices of its first stage
+(`s1m`) is set by leakage alone, 1.59 V at sf_cold, and is the likely reason for the slow cold operating points.

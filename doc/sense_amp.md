@@ -135,8 +135,10 @@ latch-side diffusion lowers that.
 
 In `sa_offset` the bitlines are precharged by the column's precharge block and then float, as in a column, and
 each is stepped through 10 fF from a source. The bitline capacitance with the amplifier attached is about 47 fF
-at tt. The offset is the bitline split where `iso` starts to rise, at the boundary that a 12-step bisection of
-the source step finds, so it includes the kick of the isolation pair. A first version fed the bitlines through
+at tt. The offset is the bitline split where `iso` starts to rise, at the boundary that a bisection of the
+source step finds, so it includes the kick of the isolation pair. The bisection starts from the two 60 mV runs
+that give the resolve time and stops when its bracket spans 0.07 mV of split, after 11 steps, and the offset is
+the mean of the splits at the bracket's ends. A first version fed the bitlines through
 5 kohm from `vdd`, which restored the common mode between the two `iso` edges. The latch nodes then sat 0.5 V
 above `vdd` at ff_hot and the offset sigma read 10 to 16 mV, an effect of that bench alone.
 
