@@ -6,7 +6,8 @@ requirements and the plan alone. Each finding below comes with its failing case,
 carries, and the test or run that covers it. R1 to R10 came from the first round. R11 to R20 came from the
 second, after the first cut had run at five corners and its waveforms had been read at the calibrated codes;
 the sense path was then rebuilt as the second revision of the plan describes. R25 to R28 came with the error
-model, the controller's own benches and its flow.
+model, the controller's own benches and its flow. R34, R38 and R40 are the third round's findings on CI's
+cost; the third round's other rows come with the third revision of the sense path.
 
 .. list-table::
    :header-rows: 1
@@ -235,3 +236,33 @@ model, the controller's own benches and its flow.
      - The bench reads every code on transistors. The onset error is open (``model_split_agreement`` in
        ``signoff/pending``, doc/failures.md).
      - model bench, every code at five corners
+   * - R34
+     - CI could not land on a two-core machine: 321 to 393 CPU-minutes (46 to 56 minutes on eight cores), about
+       160 to 200 minutes on two cores against CI's limit of 120, and two planted faults reran 5-minute benches
+       at five corners.
+     - high
+     - A CPU budget of 200 minutes for the whole of CI, a line for each bench, and a CI run restricted to two
+       cores that must end inside 100 minutes.
+     - ``.ci/run`` on a clean clone of ba63435 with HOME empty under ``taskset -c 0,1`` (2026-12-26): 86.6
+       minutes, 172.0 CPU-minutes (README, Simulation cost)
+   * - R38
+     - The budget did not add up against the benches' own times: column_mc at up to a minute a sample against
+       its line, drift at 5 minutes against 2, the sense-path fault on a bench taken to be under a minute, about
+       235 CPU-minutes in all.
+     - high
+     - Each line is set from its bench's measured time, and each bench's time at each corner is recorded beside
+       its line. sa_offset, column_mc, drift, se_codes and the model bench were made cheaper without changing
+       what they simulate, so the two faults' reruns got cheaper with them. The macro and walk runs still miss
+       their line of 18 CPU-minutes by up to 2.4 minutes, and the other lines pay for it
+       (``macro_run_time`` in ``signoff/pending``).
+     - the bench table in the README (Simulation cost) from the same two-core CI run
+   * - R40
+     - The budget left benches out (phase_gen, the build, the benches that the third revision adds), and its
+       times came from runs that oversubscribed the cores: a two-core CI run of a4b7391 took 114 minutes and
+       226.7 CPU-minutes, six minutes inside the limit before any new bench.
+     - high
+     - Every part of CI, the build and installs included, has a line, and each is measured in the two-core CI
+       run with two simulations on the two cores (the faults check, which overlaps four, by its wall time);
+       the lines add up to 193 of the 200 CPU-minutes. Every figure of every row at
+       every corner was compared before and after, and is unchanged within 1 mV, 5 ps and 1 %.
+     - the two-core CI run of ba63435 against ``signoff run`` of a4b7391 (README, Simulation cost)

@@ -55,8 +55,8 @@ drift and column_mc benches use the extracted column in all 16 places; every oth
 of 2026-12-25 on this machine, one ngspice thread a run, with eight to fourteen runs sharing eight cores. The
 macro and walk figures come from `signoff sim signoff/yerlatch.toml macro --corner C -j 1` (and `walk --corner
 tt`). The first ff_hot run of the final design did not finish inside the bench's former 40-minute limit; the
-figures come from a second run, and the bench now allows 60 minutes. The CI run below gave the same macro, walk, se_codes,
-drift and column_mc figures.
+figures come from a second run, and the bench now allows 60 minutes. The two-core CI run of 2026-12-26 (Simulation
+cost, below) gave the same figures for every row at every corner, within the bounds that section states.
 
 | row (lock) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -196,38 +196,95 @@ other 15 columns, whose offsets the guard must cover.
 
 ### Simulation cost
 
-A macro run with the drawn column took 33.5 to 39.7 minutes a corner (39.2 at ff_hot) (walk 37.5 minutes) on one thread, with
-eight to fourteen runs sharing eight cores, against a target of 20 minutes. A 150 ns slice of the macro at tt
-(reset and 15 cycles) shows where the time goes: 17222 equations, 525380 netlist lines that take 61 s to expand
-and parse, 2105 accepted and 717 rejected time points (188 a cycle), 4.1 Newton iterations a point, and 211 of
-285 s of analysis spent evaluating devices. A maximum step of 2 ns in place of 1 ns gave the same number of
-points, and Gear integration took 46 % longer. The truncation-error factor stays at 1 (doc/failures.md, "A wrong
-read that was a time step").
+CI (`.ci/run` on a clean clone with an empty HOME) builds the testbench and the column, runs the short tests, then
+`signoff run` on both configurations: the macro at five corners, walk at tt, se_codes, drift, phase_gen and the
+model bench at five corners, sa_offset and snm with 30 samples at five corners, column_mc with 10 samples at
+ss_cold and ff_hot, the controller's bench, reset test and flow, the three planted faults (se_codes and the model
+bench at five corners, the controller bench), and the column configuration's drc, lvs, pex and column bench. A
+developer's machine, and so CI's, may have two cores, and CI must end there inside 120 minutes. The plan
+therefore holds the whole of CI to 200 CPU-minutes, with a line for each part.
 
-CI (`.ci/run` on a clean clone with an empty HOME) runs the short tests, then `signoff run` on both
-configurations: the macro at five corners, walk at tt, se_codes, drift and the model bench at five corners,
-sa_offset and snm with 30 samples at five corners, column_mc with 10 samples at ss_cold and ff_hot, phase_gen at
-five corners, the controller's bench, reset test and flow, the three planted faults (se_codes and the model bench
-at five corners, the controller bench), and the column configuration's drc, lvs, pex and column bench. Its run of
-2026-12-25 on this machine (eight cores, commit d99fa10) took 56 minutes of wall time and 393 CPU-minutes (390
-user, 3 system), against the 200 CPU-minutes that a two-core machine could finish inside CI's 120 minutes. The
-column configuration ended SIGNOFF PASS and the macro configuration SIGNOFF OPEN, every failing row listed in
-`signoff/pending`. Bench times in that run, from each run folder's deck and log times:
+The run of record is `.ci/run` on a clean clone of commit ba63435 with HOME empty, restricted to two cores of
+this machine with `taskset -c 0,1` and nothing else on those cores, on 2026-12-26. It took 86.6 minutes of wall
+time and 172.0 CPU-minutes (170.6 user and 1.5 system, from the `times` line). The column configuration ended
+SIGNOFF PASS and the macro configuration SIGNOFF OPEN, every failing row listed in `signoff/pending`. Each
+bench's time below runs from the first to the last file of its run folder, one ngspice thread a run, with two
+runs sharing the two cores; the 30 or 10 samples of a mismatch bench are added up.
 
-| bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+| part of CI | line (CPU-min) | tt | ss_cold | ff_hot | sf_cold | fs_hot | total | two-core run of a4b7391 |
+|---|---|---|---|---|---|---|---|---|
+| macro, each corner | 18 | **20.35** | **20.14** | **19.98** | **19.90** | 17.87 | 98.2 | |
+| walk | 18 | **20.43** | | | | | 20.4 | |
+| macro and walk together | 108 | | | | | | **118.7** | 148.6 |
+| se_codes | 10 | 1.36 | 1.53 | 1.29 | 1.85 | 1.23 | 7.3 | 9.8 |
+| model bench | 10 | 1.27 | 1.51 | 1.33 | 1.93 | 1.51 | 7.6 | 10.9 |
+| drift | 6 | 0.64 | 0.56 | 0.69 | 0.58 | 0.54 | 3.0 | 5.4 |
+| sa_offset, 30 samples a corner | 12 | 1.59 | 1.59 | 1.63 | 1.72 | 1.67 | 8.2 | 13.7 |
+| snm, 30 samples a corner | 3 | 0.28 | 0.26 | 0.29 | 0.28 | 0.26 | 1.4 | 2.3 |
+| column_mc, 10 samples a corner | 8 | | 3.33 | 3.66 | | | 7.0 | 10.2 |
+| phase_gen (decoder, dout_latch and column_offset have no rows yet) | 8 | 0.15 | 0.15 | 0.14 | 0.16 | 0.15 | 0.75 | 1.3 |
+| the two circuit faults | 20 | | | | | | at most 14 | 20.7 |
+| controller bench, reset test and flow, column configuration, build, short tests, installs | 8 | | | | | | about 5 | about 4 |
+| whole of CI | 193 | | | | | | 172.0 | 226.7 |
+
+The faults check took 421 s of wall time on both cores, so it used at most 14 CPU-minutes; its run folders
+overlap four at a time and their own times (1.3 to 4.0 minutes a corner) overstate each run. The controller's
+flow took 2.6 minutes of wall time on two threads and the column configuration 40 s. The last column comes from
+the two-core CI run of commit a4b7391 on 2026-12-26 (114 minutes, 226.7 CPU-minutes), measured the same way.
+
+The macro and walk runs miss their line of 18 CPU-minutes at four corners and at tt, by up to 2.4 minutes, and
+the other lines pay for it: the whole of CI stays at 172 of its 200 CPU-minutes. Their decks are the same as at
+a4b7391, where the same runs took 23.3 to 26.2 minutes; the difference lies in the machine, not in the decks. A
+150 ns slice of the macro at tt (reset and eleven cycles of calibration) shows where a run goes: 17244
+equations, 3021 time points of which 803 are rejected by the truncation-error test (none by Newton failure), 4.05
+Newton iterations a point, and 121 of 164 s of analysis spent evaluating devices; netlist expansion and parsing
+take 16 s. Every lever that cuts the time points (device bypass, a looser `reltol` or charge tolerance, a
+truncation factor of 2) moved split_mv or bl_split_mv by more than 1 mV on the whole macro (up to 5.8 mV), or a
+calibration read's energy on the slice by 2 to 12 %, because the bitlines move about 4 mV/ps as iso closes and the split holds to 1 mV
+only if iso's edge moves by less than a quarter of a picosecond. The truncation factor therefore stays at 1
+(doc/failures.md, "A wrong read that was a time step" and "Simulation cost"), and the macro and walk decks run as
+they did. The other benches became cheaper without changing what they simulate:
+
+| bench | change |
+|---|---|
+| sa_offset | each run sets its bitline step by altering the two sources, with no reset; the bisection starts from the two 60 mV resolve runs and stops at 0.07 mV of split (11 steps), and the offset is the mean of the bracket's ends: 15 transients a sample in place of 17, and no reset |
+| search (drift, column_mc) | a reset only where the stored value or the supply and temperature extreme changes; the value that the circuit holds is read first; both searches run before the reads at the chosen codes, and a repeated read is taken from the first; the operating point goes straight to gmin stepping (`noopiter`) |
+| se_codes | the operating point goes straight to gmin stepping (`noopiter`), where the plain Newton solve failed in nearly every cold run |
+| model bench | the isolation device's table is interpolated on each point's two neighbouring planes alone; the far column is read from code 15 down and stops at the first split under the agreement floor of 30 mV |
+
+Every row's figure at every corner, before (`signoff run signoff/yerlatch.toml -j 5` of commit a4b7391, five
+runs side by side on an eight-core machine, 2026-12-26) and after (the CI run above), is unchanged except where
+two figures are shown:
+
+| row | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| macro | 41.4 min | 39.2 min | 40.5 min | 38.1 min | 33.5 min |
-| walk | 38.6 min | | | | |
-| se_codes | 5.1 min | 4.8 min | 4.7 min | 6.4 min | 4.6 min |
-| drift | 116 s | 116 s | 136 s | 130 s | 167 s |
-| model | 4.8 min | 5.7 min | 4.7 min | 6.3 min | 4.9 min |
-| phase_gen | 32 s | 26 s | 32 s | 38 s | 29 s |
-| ctrl_bench, ctrl_reset | about 1 s | | | | |
-| ctrl_flow | 4.0 min | | | | |
+| checkerboard_errors, checkerboard_errors_typical (bits) | 0 | 0 | 0 | 0 | 0 |
+| walking_errors (bits) | 0 | | | | |
+| calibration_cycles | 19 | 15 | 21 | 13 | 21 |
+| calibration_searches (first passing code) | 3 | 1 | 4 | 0 | 4 |
+| split_at_sense (mV) | 50.34 | 14.53 | 47.26 | 10.32 | 54.43 |
+| latch_follows_bitline (%) | 118.1 | 129.1 | 410.4 | 199.9 | 129.3 |
+| access_time (ns) | 1.332 | 2.221 | 1.067 | 1.980 | 1.709 |
+| read_energy (pJ) | 6.886 | | | | |
+| sense_offset_sigma (mV) | 6.538, 6.535 | 6.351, 6.353 | 6.811, 6.816 | 6.199, 6.198 | 6.645, 6.641 |
+| read_snm, mean - 3 sigma (mV) | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 |
+| model_split_agreement (%) | 9.97 | 12.07 | 25.26 | 27.41 | 16.01, 16.04 |
+| model_bit_failure (ppm) | 8.4e-48 | 1.1e-69 | 7.3e-61 | 5.7e-102 | 2.0e-41 |
+| precharge_before_wordline (ns) | 0.1602 | 0.2893 | 0.0991 | 0.2200 | 0.2207 |
+| wordline_before_precharge (ns) | 0.2018 | 0.3413 | 0.1500 | 0.2894 | 0.2598 |
+| code_zero_split (mV) | -1.3 | -0.5 | -1.4 | 1.5 | -1.1 |
+| code_step (mV) | 29.9 | 10.0 | 49.1 | 10.5 | 43.5 |
+| code_step_largest (mV) | 91.3 | 79.0 | 56.6 | 67.6 | 57.9 |
+| drift_errors (reads) | 2 | 2 | 2 | 2 | 0 |
+| drift_split (mV) | 1.8 | 2.3 | 2.9 | -0.4 | 10.2 |
+| mismatch_read_errors (reads, 10 samples) | | 0 | 0 | | |
+| controller_bench, controller_reset, controller_route | 0, 0, 0 | | | | |
+| controller_setup, controller_hold (ns), controller_derate (%) | 0.1873, 0.1769, 5 | | | | |
 
-The faults check took 586 s of wall time, and the column configuration under a minute. The model bench takes
-3.3 minutes at tt on its own. A second run at commit 2ec3e40, which adds the setup and hold bench (no row) and
-documents, ended the same way in 46 minutes and 321 CPU-minutes (319 user, 2 system).
+The macro and walk runs printed every figure identically (bl_split_mv included), and so did drift and every
+column_mc sample. Of se_codes' per-code figures, three moved by 0.1 to 0.3 mV (split at code 3 at tt 3.6 to 3.5
+mV, at code 8 at ff_hot 136.6 to 136.7 mV, at code 14 at fs_hot 475.6 to 475.9 mV); each sa_offset sample's
+offset moved by at most 0.061 mV.
 
 ## Controller
 
