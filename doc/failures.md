@@ -321,7 +321,7 @@ and `chgtol=1.5e-14` still moved them by 1.5 and 1.8 mV at tt. Not kept.
 **Levers that did nothing.** `abstol=1e-11` and `itl4=25` left the slice's time points and iterations as they
 were (12241 and 12228 iterations), so every rejected point is a truncation-error rejection, not a Newton
 failure. `option trtol=7` in the control block had no effect: ngspice sets the factor back to 1 when the
-transient starts. Huge pages for ngspice's heap (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`) gave 158.7 s of
+transient starts. `set xtrtol` at 1.25 and 1.5 left the slice exactly as at 1. Huge pages for ngspice's heap (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`) gave 158.7 s of
 analysis against 156.5 s in the same conditions. Netlist expansion and parsing take about 16 s of a run, and the
 saved vectors a fraction of a second.
 
@@ -341,6 +341,7 @@ the iterations. `gminfactor=1000` looked cheaper still at ss_cold, but at ff_hot
 fell back to source stepping 4 to 16 times a sample. `gminfactor=100` and `gminsteps=4 gminfactor=1000` were
 fast at some corners and slow at others, and neighbouring values (a factor of 70 or 150, `itl2` of 40 or 70)
 took 29 to 48 s at sf_cold against 27 s, so none of them is a setting that holds. Nodesets on 124 internal nodes
-of the timing path cut se_codes' operating point from 465 to 90 iterations but tie the deck to the cells'
-internal nodes, and were not kept. The se_delay node between the two off PMOS devices of its first stage
-(`s1m`) is set by leakage alone, 1.59 V at sf_cold, and is the likely reason for the slow cold operating points.
+of the timing path cut its operating point from 465 to 90 iterations but tie the deck to the cells' internal
+nodes, and were not kept. The se_delay node between the two off PMOS devices of its first stage (`s1m`) is set
+by leakage alone, 1.59 V at sf_cold, and may be why the cold operating points are slow; a nodeset on it alone
+did not help.
