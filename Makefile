@@ -38,10 +38,14 @@ netlists:
 tables:
 	$(PYTHON) tools/tables.py
 
-sim: build
-	signoff sim signoff/yerlatch.toml macro --corner $(SIM_CORNER) --at vdd=$(VDD) --at temp=$(T) --out $(SIM_OUT)
+SIM_MACRO = signoff sim signoff/yerlatch.toml macro --corner $(SIM_CORNER) --at vdd=$(VDD) --at temp=$(T) --out $(SIM_OUT)
 
-cal: sim
+sim: build
+	$(SIM_MACRO)
+
+# signoff sim exits 1 when any row misses, so cal goes on to the rawfile, whose absence fails it
+cal: build
+	-$(SIM_MACRO)
 	$(PYTHON) benches/macro_post.py --cal --vdd $(VDD) $$(find $(SIM_OUT) -name macro.raw | head -n 1)
 
 MODEL_OUT = build/model/$(SIM_CORNER)

@@ -428,6 +428,10 @@ temperature, and print its figures:
 
     make sim CORNER=ss VDD=1.6 T=-40
 
+The command ends with an error when a row misses at that corner, as split_at_sense does today, because it returns
+the status of `signoff sim`. `make cal` runs the same simulation and lists the calibration reads whatever that
+status is, and fails only when the simulation leaves no rawfile.
+
 Run the project's tests and the sign-off, as CI does:
 
     make test
