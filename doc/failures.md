@@ -188,6 +188,11 @@ shape, a raised input contact with the stage contact turned along x, and the dro
 first one's exit status for a missed row stopped make before the fast-hot crossing and the drift diagonal ran.
 Fix: the target runs all three and exits with the combined status.
 
+**Calibration reads never listed.** `make cal` depended on `make sim`, whose `signoff sim` exits 1 while a row
+misses at the corner (split_at_sense at every corner today), so make stopped before the list of calibration
+reads (a fresh clone at ss, 1.6 V, -40 C, 2026-12-26). Fix: `make cal` runs the simulation with its status
+ignored and then fails only when no rawfile is left.
+
 ## Error model
 
 **A linear delay law put the onset codes early.** The first model took the sense moment of each code as a
