@@ -1,12 +1,13 @@
 # Yerlatch
 
 Yerlatch is a 16-word by 16-bit synchronous SRAM macro on SKY130 at 1.8 V, for the sample and configuration buffer
-of a sensor chip. It reads every word from 1.6 to 1.95 V and from -40 to 125 C because it calibrates its own
-sense-enable timing after reset. A controller writes a known pattern into word 15 and its inverse into word 0,
-steps a 4-bit delay code up from the shortest delay until word 15 reads back, adds two codes of guard and holds
-the result. The sense-enable delay line starts beside the final row decode, and its programmable stage is starved
-by replicas of the bitcell's read stack, so the delay follows the cell current. Calibration absorbs the rest: the
-untracked spread between the sense path and the word-line path, sense-amplifier offset and replica mismatch.
+of a sensor chip. It reads every word at the supply and temperature of its last reset, anywhere from 1.6 to 1.95 V
+and from -40 to 125 C, because it calibrates its own sense-enable timing after reset. A controller writes a known
+pattern into word 15 and its inverse into word 0, steps a 4-bit delay code up from the shortest delay until word 15
+reads back, adds two codes of guard and holds the result. The sense-enable delay line starts beside the final row
+decode, and its programmable stage is starved by replicas of the bitcell's read stack, so the delay follows the
+cell current. Calibration absorbs the rest: the untracked spread between the sense path and the word-line path,
+sense-amplifier offset and replica mismatch.
 
 Every analog block is a hand-written SPICE subcircuit on the kit's transistors. The controller is synthesisable
 SystemVerilog and runs inside ngspice through `d_cosim` in the macro benches.
@@ -66,7 +67,7 @@ cost, below) gave the same figures for every row at every corner, within the bou
 | split_at_sense (mV) | at least 60 | 50.3 | 14.5 | 47.3 | 10.3 | 54.4 | **unmet**, pending |
 | access_time (ns) | at most 5 | 1.332 | 2.221 | 1.067 | 1.980 | 1.709 | met, extracted |
 | access_time_stretch (ns) | at most 3.5 | 1.332 | 2.221 | 1.067 | 1.980 | 1.709 | met, extracted |
-| read_energy (pJ) | at most 6, tt | 6.886 | 5.200 | 9.644 | 5.209 | 5.813 | **unmet**, pending |
+| read_energy (pJ) | at most 6, tt | 6.886 | 5.200 | 9.644 | 5.209 | 5.813 | **unmet**, pending; `din` held through the reads (Energy) |
 | sense_offset_sigma (mV, 30 samples) | at most 12 | 6.54 | 6.35 | 6.81 | 6.20 | 6.65 | met, schematic |
 | read_snm, mean - 3 sigma (mV, 30 samples) | at least 80 | 372.4 | 350.0 | 346.5 | 292.3 | 358.5 | met, schematic (first cut's run; the bitcell has not changed) |
 | model_split_agreement (%) | at most 15 | 9.97 | 12.07 | **25.26** | **27.41** | **16.01** | **unmet**, pending; model bench, extracted |
@@ -141,10 +142,12 @@ gives more than 60 mV a code (doc/design_review.rst, R23).
 
 ### Energy
 
-Read energy at tt from the macro bench, mean over the timed reads (drawn column): 6.886 pJ, of which vdd_col
-2.059, vdd_timing 3.624 and vdd_io 1.203 pJ. The column's share split by the column_energy bench (schematic,
-one column on its own supplies, 2026-12-25) and the timing blocks' shares from se_codes at the code held
-(drawn column):
+Read energy at tt from the macro bench, mean over the timed reads (drawn column): 6.886 pJ, of which vdd_col 2.059,
+vdd_timing 3.624 and vdd_io 1.203 pJ. The bench holds `din` through the reads. A `din` that changes during reads
+switches the 16 data latches and the write drivers' inputs in every read, because the input latches are open while
+`clk` is low, and every read energy figure here leaves that out. The column's share split by the column_energy
+bench (schematic, one column on its own supplies, 2026-12-25) and the timing blocks' shares from se_codes at the
+code held (drawn column):
 
 | share | measured (pJ) | plan budget (pJ) | how |
 |---|---|---|---|
@@ -167,8 +170,10 @@ code is searched at one extreme (1.95 V 125 C or 1.6 V -40 C), two codes of guar
 are read at the other extreme. The first passing code is 4 at 1.95 V 125 C at every corner and 1 at 1.6 V -40 C
 (0 at sf_cold, 2 at fs_hot), so the code held after calibrating cold fails hot: 2 failed reads at tt, ss_cold,
 ff_hot and sf_cold, none at fs_hot. With the schematic column (before the built-in offset) the same bench read
-every drift back, with smallest splits from 22.9 mV (sf_cold) to 93.8 mV (ss_cold). A die that can drift
-between those extremes after calibration must be reset.
+every drift back, with smallest splits from 22.9 mV (sf_cold) to 93.8 mV (ss_cold). The code held is valid
+at the supply and temperature of the last reset. A change of temperature alone fails too (a code calibrated at
+1.6 V and -40 C failed at 1.6 V and 125 C), so the macro must be reset after any change of supply or temperature
+across the range (doc/datasheet.md, Drift after calibration).
 
 Crossings (`make crossings`), run at commit a7b027e, before the latch-side buffer changed, schematic column:
 

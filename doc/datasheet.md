@@ -2,7 +2,8 @@
 
 Yerlatch is a 16-word by 16-bit synchronous SRAM macro on SKY130 for a 1.8 V supply (1.6 to 1.95 V) and
 -40 to 125 C. Its sense-enable delay is calibrated after every reset by the macro's own controller, so the
-sense amplifier fires on a usable bitline split at any process, supply and temperature in range.
+sense amplifier fires on a usable bitline split at any process, and at the supply and temperature of the last
+reset within that range.
 
 Every figure below names the run that made it and whether it comes from the error model, the schematic or
 the drawn and extracted column. Runs are of 2026-12-25 on this machine, one ngspice thread a run. "Extracted"
@@ -81,12 +82,18 @@ isolation pair no longer passes the low bitline.
 
 ### Drift after calibration
 
-A code is chosen for the supply and temperature at reset. The drift bench calibrates at one extreme (1.95 V
-125 C or 1.6 V -40 C) and reads both patterns at the other, for each process (extracted): 2 reads failed at tt,
-ss_cold, ff_hot and sf_cold and none at fs_hot, because the first pass is code 4 hot and high against 1 cold
-and low. A system whose supply and temperature can move across that range after reset must reset the macro
-again. Along the other diagonal (1.95 V -40 C against 1.6 V 125 C, `make crossings`, schematic column) every
-read passed.
+The code held is valid at the supply and temperature of the last reset. The macro must be reset after any
+change of supply or temperature across the range, because a change of temperature alone can make reads fail. A
+code calibrated at 1.6 V and -40 C failed at 1.6 V and 125 C in a run of the whole core on transistors at tt
+and sf (extracted), and on the drift bench's far column with its supply held at 1.6 V in both directions (tt
+and sf_cold, extracted, 2026-12-26, doc/failures.md). The drift bench as it stands moves supply and temperature
+together and does not run that move.
+
+The drift bench calibrates at one extreme (1.95 V 125 C or 1.6 V -40 C) and reads both patterns at the other,
+for each process (extracted): 2 reads failed at tt, ss_cold, ff_hot and sf_cold and none at fs_hot, because the
+first pass is code 4 hot and high against 1 cold and low. Along the other diagonal (1.95 V -40 C against 1.6 V
+125 C, `make crossings`, schematic column) every read passed with a smallest split of 1.6 to 3.5 mV. That is
+the result of one bench on the schematic column, not a direction in which drift is safe.
 
 ### Mismatch
 
@@ -121,11 +128,15 @@ clock, but their setup and hold have not been measured.
 
 Read energy at tt is 6.886 pJ a 16-bit access (macro bench, extracted, mean of the timed reads), against the
 6 pJ limit: 2.059 pJ from `vdd_col`, 3.624 pJ from `vdd_timing` and 1.203 pJ from `vdd_io`. At the other corners
-it is 5.200 (ss_cold), 9.644 (ff_hot), 5.209 (sf_cold) and 5.813 pJ (fs_hot). The shares below come from the
-column_energy bench (one column, schematic) and from se_codes at the code held (extracted). They add to
-5.53 pJ, and the macro's clock buffer and input latches beyond what se_codes holds account for the rest. The
-figure leaves the controller out, since it runs as a digital model in the macro bench; the flow's power report
-gives the controller 2.2 to 3.2 pJ a cycle (Controller).
+it is 5.200 (ss_cold), 9.644 (ff_hot), 5.209 (sf_cold) and 5.813 pJ (fs_hot). The bench holds `din` through
+the reads and changes it only for writes. The input latches are open while `clk` is low, so a `din` that
+changes during reads also switches the 16 data latches and the write drivers' inputs in every read, which these
+figures leave out. They leave the controller out too, since it runs as a digital model in the macro bench; the
+flow's power report gives the controller 2.2 to 3.2 pJ a cycle (Controller).
+
+The shares below come from the column_energy bench (one column, schematic) and from se_codes at the code held
+(extracted). They add to 5.53 pJ, and the macro's clock buffer and input latches beyond what se_codes holds
+account for the rest.
 
 ![Read energy shares at tt against the plan's budget](energy_shares.png)
 

@@ -350,3 +350,25 @@ of the timing path cut its operating point from 465 to 90 iterations but tie the
 nodes, and were not kept. The se_delay node between the two off PMOS devices of its first stage (`s1m`) is set
 by leakage alone, 1.59 V at sf_cold, and may be why the cold operating points are slow; a nodeset on it alone
 did not help.
+
+## Datasheet
+
+**Drift stated for one move only.** The datasheet and the README said that a die drifting between 1.95 V
+125 C and 1.6 V -40 C must be reset and that the other diagonal read every pattern back, which reads as if a
+change of temperature at a regulated supply were safe. It is not. At 1.6 V the first passing code rises from 1
+at -40 C to 4 at 125 C at tt (0 to 3 at sf), and two guard codes do not cover three. The drift bench moves
+supply and temperature together, so it never ran that move. A run of the whole core on transistors (extracted
+column in all 16 places, the held code set from sources, tt and sf) read wrong at 1.6 V 125 C with the code
+calibrated at 1.6 V -40 C. The same move on the drift bench's far column, in a copy whose search deck sets both
+supply lists to 1.6 V (`signoff sim signoff/yerlatch.toml drift --corner tt,sf_cold --at diagonal=1 -j 2`,
+2026-12-26), gave held codes of 3 (tt) and 2 (sf_cold) from the cold search against first passing codes of 4
+and 3 hot, 2 failed reads at each corner, both in the cold-to-hot direction, and smallest latch splits at
+sense-enable of 1.8 and 0.6 mV. Fix: the documents say that a held code is valid at the supply and temperature
+of the last reset and that the macro must be reset after any change of either, and `drift_after_calibration`
+in `signoff/pending` names the move. The circuit and the drift bench are unchanged.
+
+**Read energy without the data inputs' switching.** The read energy figures come from the macro bench, whose
+sequencer changes `din` only for writes, and the documents did not say so. The input latches are open while
+`clk` is low, so a `din` that changes during reads switches the 16 data latches and the write drivers' inputs in
+every read, which the figures leave out. Fix: the datasheet and the README state that the figures hold `din`
+through the reads.
