@@ -237,6 +237,11 @@ overlap four at a time and their own times (1.3 to 4.0 minutes a corner) oversta
 flow took 2.6 minutes of wall time on two threads and the column configuration 40 s. The last column comes from
 the two-core CI run of commit a4b7391 on 2026-12-26 (114 minutes, 226.7 CPU-minutes), measured the same way.
 
+A later two-core CI run of commit 03b0405 (the same decks, 2026-12-26, `.ci/run` on a clean clone with HOME empty
+under `taskset -c 0,1`) took 103 minutes and 205.3 CPU-minutes (203.3 user, 2.0 system), over the 200 of the
+budget. Its macro runs took 25.9 (tt), 25.8 (ss_cold), 25.3 (ff_hot), 24.4 (sf_cold) and 20.9 minutes (fs_hot),
+and walk 23.6, measured the same way, and every row's worst figure was the same as above.
+
 The macro and walk runs miss their line of 18 CPU-minutes at four corners and at tt, by up to 2.4 minutes, and
 the other lines pay for it: the whole of CI stays at 172 of its 200 CPU-minutes. Their decks are the same as at
 a4b7391, where the same runs took 23.3 to 26.2 minutes; the difference lies in the machine, not in the decks. A
